@@ -1,0 +1,165 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import cavlo_measure as cm
+
+ROOT = Path.cwd()
+RUN = Path(os.environ["SIGNOFF_DIR"])
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+TEMPERATURE_K = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+BOLTZMANN = 1.380649e-23
+TARGET_HZ = 2.44e9
+OFFSET_HZ = 1e6
+CODES = ["011", "100", "010", "101", "001", "110"]
+TUNES = np.round(np.arange(0.3, 1.5001, 0.1), 3)
+PAIR = "xdut.xcore.xpair"
+
+
+def deck(name, control):
+    text = "\n".join([
+        f"* Cavlo phase noise, {name}",
+        f".include {HEADER}",
+        f".include {NETLIST}",
+        f".include {ROOT / 'ip/cavlo_core.spice'}",
+        f".include {ROOT / 'ip/cavlo.spice'}",
+        f".include {ROOT / 'benches/cavlo_divider_load.spice'}",
+        f".include {ROOT / 'benches/fixture.spice'}",
+        "* Differential test current across the tank",
+        "iac xdut.tn xdut.tp dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        control,
+        ".endc",
+        ".end",
+    ])
+    path = RUN / f"{name}.sp"
+    path.write_text(text + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=RUN, capture_output=True, text=True)
+    (RUN / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
+        raise cm.MeasureError(f"ngspice failed on {name}, see {name}.log")
+    return result.stdout
+
+
+def settings(code, tune):
+    return "\n".join([f"alterparam code2={code[0]}", f"alterparam code1={code[1]}",
+                      f"alterparam code0={code[2]}", f"alterparam tune={tune}", "reset"])
+
+
+def tuning_curve(code):
+    # Zero of the tank susceptance at the operating point
+    lines = []
+    for tune in TUNES:
+        lines += [settings(code, tune), "ac lin 601 1.8g 3.3g",
+                  "let y = 1/(v(xdut.tp)-v(xdut.tn))", "let b = imag(y)",
+                  "meas ac f0 when b=0 cross=1", f'echo "tune {tune} $&f0"']
+    output = deck(f"tune_{code}", "\n".join(lines))
+    points = re.findall(r"^tune (\S+) (\S+)$", output, re.MULTILINE)
+    if len(points) != TUNES.size:
+        raise cm.MeasureError(f"code {code}: {len(points)} of {TUNES.size} resonances found")
+    return np.array([float(f) for _, f in points])
+
+
+def pick_setting():
+    # The first code, from the middle of the bank outwards, whose tuning curve crosses 2.44 GHz
+    for code in CODES:
+        frequency = tuning_curve(code)
+        if np.any(np.diff(frequency) <= 0):
+            raise cm.MeasureError(f"code {code}: frequency does not rise with VTUNE")
+        if frequency[0] <= TARGET_HZ <= frequency[-1]:
+            return code, float(np.interp(TARGET_HZ, frequency, TUNES))
+    raise cm.MeasureError("no band code reaches 2.44 GHz")
+
+
+def small_signal(code, tune):
+    control = "\n".join([
+        settings(code, tune),
+        "op",
+        f"let gm_side = @m.{PAIR}.xm1a.msky130_fd_pr__nfet_01v8[gm] + @m.{PAIR}.xm1b.msky130_fd_pr__nfet_01v8[gm]",
+        'echo "gm_side $&gm_side"',
+        "ac lin 801 2.0g 2.9g",
+        f"wrdata tank.txt v(xdut.tp) v(xdut.tn) v({PAIR}.gp)",
+        "noise v(xdut.tp,xdut.tn) iac lin 801 2.0g 2.9g",
+        "setplot noise1",
+        "wrdata noise.txt onoise_spectrum",
+        "noise v(xdut.tp,xdut.tn) iac lin 1 2.44g 2.44g 1",
+        "print all",
+    ])
+    output = deck("small_signal", control)
+    gm = re.search(r"^gm_side (\S+)$", output, re.MULTILINE)
+    if gm is None:
+        raise cm.MeasureError("pair gm not printed")
+    return float(gm.group(1)), output
+
+
+def amplitude(code, tune):
+    control = "\n".join([settings(code, tune), "save v(xdut.tp) v(xdut.tn)", "tran 5p 150n 0 5p",
+                         "wrdata amplitude.txt v(xdut.tp) v(xdut.tn)"])
+    deck("amplitude", control)
+    table = cm.read_table(RUN / "amplitude.txt", ["v(xdut.tp)", "v(xdut.tn)"])
+    t, tp, tn = table["time"], table["v(xdut.tp)"], table["v(xdut.tn)"]
+    cm.check_antiphase(t, tp, tn, 110e-9, 149e-9)
+    return cm.amplitude(t, tp, tn, 110e-9, 149e-9)
+
+
+def shares(output):
+    # Per-device noise at 2.44 GHz from the summary run, largest first
+    found = re.findall(r"^(onoise_\S+)\s*=\s*(\S+)$", output, re.MULTILINE)
+    parts = {name: float(value) for name, value in found if name != "onoise_total"}
+    return sorted(parts.items(), key=lambda item: -item[1])
+
+
+def main():
+    code, tune = pick_setting()
+    gm_side, output = small_signal(code, tune)
+
+    # PASSIVE TANK
+    # The pair's own transconductance is taken out of the measured admittance, so
+    # Rp and Q_L describe the loaded tank that the pair has to drive.
+    tank = cm.read_table(RUN / "tank.txt", ["v(xdut.tp)", "v(xdut.tn)", f"v({PAIR}.gp)"],
+                         scale="frequency", complex_values=True)
+    frequency = tank["frequency"]
+    z_total = tank["v(xdut.tp)"] - tank["v(xdut.tn)"]
+    divider = tank[f"v({PAIR}.gp)"] / tank["v(xdut.tn)"]
+    y_passive = 1 / z_total + gm_side * divider / 2
+    resonance = cm.tank_resonance(frequency, 1 / y_passive)
+    b_total = np.imag(1 / z_total)
+    f0 = float(np.interp(0, -b_total, frequency)) if np.all(np.diff(-b_total) > 0) else resonance.f0
+
+    # NOISE FACTOR
+    noise = cm.read_table(RUN / "noise.txt", ["onoise_spectrum"], scale="frequency")
+    tank_density = 4 * BOLTZMANN * TEMPERATURE_K / resonance.rp * np.abs(z_total) ** 2
+    factor = cm.noise_factor(frequency, noise["onoise_spectrum"], tank_density, f0, unit="V/rtHz")
+
+    # LEESON ESTIMATE
+    swing = amplitude(code, tune)
+    pn = cm.leeson(OFFSET_HZ, f0, resonance.q_loaded, resonance.rp, swing, factor, TEMPERATURE_K)
+
+    print(f"pn_1mhz_dbc = {pn:.2f}")
+    print(f"f_noise_ghz = {f0 * 1e-9:.4f}")
+    print(f"q_loaded = {resonance.q_loaded:.3f}")
+    print(f"rp_ohm = {resonance.rp:.1f}")
+    print(f"amplitude_v = {swing:.4f}")
+    print(f"noise_factor = {factor:.3f}")
+    print(f"band_code = {int(code, 2)}")
+    print(f"vtune_v = {tune:.3f}")
+    print(f"divider_n = {abs(np.interp(f0, frequency, divider)):.3f}")
+    total = sum(value for _, value in shares(output)) or float("nan")
+    for name, value in shares(output)[:6]:
+        print(f"{name} at {value / total:.3f} of the noise power", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except cm.MeasureError as error:
+        print(f"phase_noise: measure failed: {error}", file=sys.stderr)
+        sys.exit(1)

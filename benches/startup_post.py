@@ -1,0 +1,61 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import cavlo_measure as cm
+
+RUN = Path(os.environ["SIGNOFF_DIR"])
+VECTORS = ["v(en)", "v(xdut.tp)", "v(xdut.tn)", "v(iref)", "v(xdut.xcore.vgb)", "v(xdut.xcore.xpair.gp)",
+           "v(xdut.xcore.tail)", "i(vdd)", "v(vtune)", "v(xdut.xcore.xbank.sp2)"]
+SETTLED = (200e-9, 299e-9)
+
+
+def measure(name):
+    table = cm.read_table(RUN / f"startup_{name}.txt", VECTORS)
+    t = table["time"]
+    tp, tn, en = table["v(xdut.tp)"], table["v(xdut.tn)"], table["v(en)"]
+    cm.check_antiphase(t, tp, tn, *SETTLED)
+    edge = cm.rising_edge(t, en)
+
+    # START-UP AND SETTLED ENVELOPE
+    figures = {
+        "t90_ns": 1e9 * cm.t90(t, tp, tn, en, final_window=SETTLED[1] - SETTLED[0]),
+        "amplitude_v": cm.amplitude(t, tp, tn, *SETTLED),
+        "ripple_pct": cm.ripple_pct(t, tp, tn, *SETTLED),
+        "f_ghz": 1e-9 * cm.settled_frequency(t, tp, tn, *SETTLED),
+    }
+
+    # BIAS CHAIN AFTER ENABLE
+    supply = -table["i(vdd)"]
+    for label, wave in [("iref", table["v(iref)"]), ("vgb", table["v(xdut.xcore.vgb)"]),
+                        ("gate", table["v(xdut.xcore.xpair.gp)"]), ("supply_current", supply)]:
+        # Averaging over 2 ns takes out the carrier that rides on the gate and supply
+        smooth_t, smooth = cm.moving_average(t, wave, window=2e-9, step=10e-12)
+        figures[f"settle_{label}_ns"] = 1e9 * cm.settle_time(smooth_t, smooth, edge, SETTLED)
+
+    # PEAK OXIDE VOLTAGES
+    vtune = table["v(vtune)"]
+    figures["peak_varactor_vgs_v"] = float(np.max(np.maximum(tp, tn) - vtune))
+    figures["peak_pair_vdg_v"] = float(np.max(tp - table["v(xdut.xcore.xpair.gp)"]))
+    figures["peak_bank_switch_v"] = float(np.max(np.abs(table["v(xdut.xcore.xbank.sp2)"])))
+    return figures
+
+
+def main():
+    runs = {name: measure(name) for name in ("low", "high")}
+    for name, figures in runs.items():
+        for key, value in figures.items():
+            print(f"{name}_{key} = {value:.5g}")
+    print(f"t90_ns = {cm.worst([r['t90_ns'] for r in runs.values()], 'max'):.5g}")
+    print(f"amplitude_v = {cm.worst([r['amplitude_v'] for r in runs.values()], 'min'):.5g}")
+    print(f"ripple_pct = {cm.worst([r['ripple_pct'] for r in runs.values()], 'max'):.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except cm.MeasureError as error:
+        print(f"startup: measure failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,54 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import cavlo_measure as cm
+
+RUN = Path(os.environ["SIGNOFF_DIR"])
+VECTORS = ["v(xdut.tp)", "v(xdut.tn)", "v(outp)", "v(outn)", "v(loadp)", "v(loadn)", "v(xload.tail)",
+           "i(vdd)", "i(vddl)", "v(vdd)", "v(vddl)"]
+SETTLED = (120e-9, 179e-9)
+
+
+def mean(t, x):
+    window = (t >= SETTLED[0]) & (t <= SETTLED[1])
+    return float(np.trapezoid(x[window], t[window]) / (t[window][-1] - t[window][0]))
+
+
+def check_switching(t, out, supply):
+    # A pair that switches its whole tail lifts each output to the supply once a cycle
+    window = (t >= SETTLED[0]) & (t <= SETTLED[1])
+    high, low = out[window].max(), out[window].min()
+    rail = mean(t, supply)
+    if rail - high > 0.1 * (rail - low):
+        raise cm.MeasureError(f"divider load output tops out {1e3 * (rail - high):.0f} mV under its supply, "
+                              "so its tail current is not fully switched")
+
+
+def main():
+    table = cm.read_table(RUN / "whole.txt", VECTORS)
+    t = table["time"]
+    tp, tn = table["v(xdut.tp)"], table["v(xdut.tn)"]
+    outp, outn = table["v(outp)"], table["v(outn)"]
+    cm.check_antiphase(t, tp, tn, *SETTLED)
+    cm.check_antiphase(t, outp, outn, *SETTLED)
+    for name in ("v(loadp)", "v(loadn)"):
+        check_switching(t, table[name], table["v(vddl)"])
+
+    print(f"f_ghz = {1e-9 * cm.settled_frequency(t, tp, tn, *SETTLED, min_cycles=100):.5f}")
+    print(f"tank_amplitude_v = {cm.amplitude(t, tp, tn, *SETTLED):.4f}")
+    print(f"out_amplitude_v = {cm.amplitude(t, outp, outn, *SETTLED):.4f}")
+    print(f"out_common_mode_v = {mean(t, (outp + outn) / 2):.4f}")
+    print(f"load_tail_vds_v = {mean(t, table['v(xload.tail)']):.4f}")
+    print(f"total_mw = {1e3 * mean(t, -table['i(vdd)'] * table['v(vdd)']):.4f}")
+    print(f"load_mw = {1e3 * mean(t, -table['i(vddl)'] * table['v(vddl)']):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except cm.MeasureError as error:
+        print(f"whole: measure failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,43 @@
+.subckt cavlo_bank TP TN B2 B1 B0 VDD VSS
+
+* FIXED CAPACITANCE
+* Two anti-parallel plates keep the top and bottom plate loads equal on TP and TN
+xcfa TP TN sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12
+xcfb TN TP sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12
+
+* BIT 0, 28 FF DIFFERENTIAL
+* 56 fF plates in series give 28 fF across the tank when the switch is on
+xc0p TP sp0 sky130_fd_pr__cap_mim_m3_1 w=5.74 l=5.74
+xc0n TN sn0 sky130_fd_pr__cap_mim_m3_1 w=5.74 l=5.74
+* 22 um keeps the switch near 30 ohm, a slice Q above 60
+xs0 sp0 B0 sn0 VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74
+xd0a sp0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd0b sn0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 8 um long pull-ups hold an off switch at VDD with more than 80 kohm
+xu0a sp0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu0b sn0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* BIT 1, 56 FF DIFFERENTIAL
+xc1p TP sp1 sky130_fd_pr__cap_mim_m3_1 w=8.18 l=8.18
+xc1n TN sn1 sky130_fd_pr__cap_mim_m3_1 w=8.18 l=8.18
+xs1 sp1 B1 sn1 VSS sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9
+xd1a sp1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd1b sn1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu1a sp1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu1b sn1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* BIT 2, 112 FF DIFFERENTIAL
+xc2p TP sp2 sky130_fd_pr__cap_mim_m3_1 w=11.63 l=11.63
+xc2n TN sn2 sky130_fd_pr__cap_mim_m3_1 w=11.63 l=11.63
+* 88 um for about 7 ohm, which keeps the largest slice's Q above 60
+xs2 sp2 B2 sn2 VSS sky130_fd_pr__nfet_01v8 w=88 l=0.15 nf=16 ad=12.76 as=14.355 pd=92.64 ps=104.22
+xd2a sp2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2b sn2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu2a sp2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu2b sn2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE LOAD ESTIMATE
+* Top-metal runs from the bank to the tank nodes
+cwtp TP VSS 8f
+cwtn TN VSS 8f
+.ends cavlo_bank

@@ -1,0 +1,32 @@
+.subckt cavlo_pair TP TN VGB TAIL VSS
+
+* CROSS-COUPLED PAIR
+* 200 um a side gives gm of 8.4 mS at 0.5 mA and ss_hot, so n gm / 2 is 2.4 mS
+* against a tank loss near 1 mS; 400 um gains only 10% gm for 40% more tank C
+* Each side is two 100 um instances, so the layout can place them ABBA
+xm1a TP GP TAIL VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xm1b TP GP TAIL VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xm2a TN GN TAIL VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xm2b TN GN TAIL VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+
+* CAPACITIVE DIVIDERS
+* C1 0.6 pF against 0.33 pF at the gate sets n near 0.65
+xc1p TN GP sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xc1n TP GN sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+* C2 0.1 pF keeps the gate node defined by a MIM, not by Cgs alone
+xc2p GP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc2n GN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* GATE BIAS
+* 20 kohm loads the tank by about 80 kohm differential, far above Rp
+xrbp VGB GP VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xrbn VGB GN VSS sky130_fd_pr__res_high_po w=0.35 l=19
+
+* WIRE LOAD ESTIMATE
+* Drain and gate straps of a 20 um quad, about 10 fF a net
+cwtp TP VSS 10f
+cwtn TN VSS 10f
+cwgp GP VSS 6f
+cwgn GN VSS 6f
+cwtail TAIL VSS 8f
+.ends cavlo_pair

@@ -1,0 +1,367 @@
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+import cavlo_measure as measure
+from cavlo_measure import MeasureError
+
+FREQUENCY = 2.44e9
+AMPLITUDE = 0.64
+VDD = 1.8
+
+
+def time_axis(stop, step=10e-12, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.5, 1.5, size=int(1.2 * stop / step) + 10)
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    return t[t <= stop]
+
+
+def tank_pair(t, frequency=FREQUENCY, envelope=AMPLITUDE):
+    swing = envelope / 2 * np.sin(2 * np.pi * frequency * t)
+    return VDD + swing, VDD - swing
+
+
+def enable(t, edge, rise=100e-12):
+    return VDD * np.clip((t - edge) / rise, 0, 1)
+
+
+# FREQUENCY AND AMPLITUDE
+
+def test_frequency_and_amplitude():
+    t = time_axis(50e-9)
+    vp, vn = tank_pair(t)
+    assert measure.settled_frequency(t, vp, vn, 10e-9) == pytest.approx(FREQUENCY, rel=1e-4)
+    assert measure.amplitude(t, vp, vn, 10e-9) == pytest.approx(AMPLITUDE, rel=5e-3)
+    assert measure.ripple_pct(t, vp, vn, 10e-9) < 0.05
+
+
+def test_doubled_frequency_reads_double():
+    t = time_axis(50e-9, step=5e-12)
+    vp, vn = tank_pair(t, frequency=2 * FREQUENCY)
+    assert measure.settled_frequency(t, vp, vn, 10e-9) == pytest.approx(2 * FREQUENCY, rel=1e-4)
+    assert measure.amplitude(t, vp, vn, 10e-9) == pytest.approx(AMPLITUDE, rel=5e-3)
+
+
+def test_coarse_step_amplitude():
+    t = time_axis(50e-9, step=25e-12, seed=2)
+    vp, vn = tank_pair(t)
+    assert measure.amplitude(t, vp, vn, 10e-9) == pytest.approx(AMPLITUDE, rel=5e-3)
+
+
+def test_envelope_per_cycle():
+    t = time_axis(20e-9)
+    vp, vn = tank_pair(t)
+    starts, values = measure.envelope(t, vp, vn, 5e-9, 15e-9)
+    assert np.diff(starts) == pytest.approx(np.full(starts.size - 1, 1 / FREQUENCY), rel=1e-4)
+    assert values == pytest.approx(np.full(values.size, AMPLITUDE), rel=5e-3)
+
+
+# SIGN AND PHASE
+
+def test_swapped_sign_caught():
+    t = time_axis(30e-9)
+    vp, vn = tank_pair(t)
+    reference = np.sin(2 * np.pi * FREQUENCY * t)
+    assert measure.check_phase(t, vp, vn, reference, 5e-9) > 0.99
+    with pytest.raises(MeasureError):
+        measure.check_phase(t, vn, vp, reference, 5e-9)
+    assert measure.settled_frequency(t, vn, vp, 5e-9) == pytest.approx(FREQUENCY, rel=1e-4)
+    assert measure.amplitude(t, vn, vp, 5e-9) == pytest.approx(AMPLITUDE, rel=5e-3)
+
+
+def test_antiphase():
+    t = time_axis(30e-9)
+    vp, vn = tank_pair(t)
+    assert measure.check_antiphase(t, vp, vn) < 1e-9
+    with pytest.raises(MeasureError):
+        measure.check_antiphase(t, vp, np.full(t.size, VDD))
+    with pytest.raises(MeasureError):
+        measure.check_antiphase(t, vp, 0.99 * vp)
+    with pytest.raises(MeasureError):
+        measure.check_antiphase(t, vp, vp)
+
+
+# TRUNCATED RECORDS
+
+def test_truncated_record_raises():
+    t = time_axis(50e-9)
+    vp, vn = tank_pair(t)
+    short = t <= 8e-9
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(t[short], vp[short], vn[short], 10e-9)
+    with pytest.raises(MeasureError):
+        measure.amplitude(t, vp, vn, 10e-9, 60e-9)
+    few = t <= 15e-9
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(t[few], vp[few], vn[few], 10e-9)
+    with pytest.raises(MeasureError):
+        measure.ripple_pct(t[few], vp[few], vn[few], 10e-9)
+    assert measure.settled_frequency(t[few], vp[few], vn[few], 10e-9, min_cycles=10) == pytest.approx(FREQUENCY, rel=1e-4)
+
+
+def test_bad_waveform_raises():
+    t = time_axis(30e-9)
+    vp, vn = tank_pair(t)
+    broken = vp.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.amplitude(t, broken, vn, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.amplitude(t[::-1], vp, vn, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.amplitude(t, vp[:-1], vn, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(t, np.full(t.size, VDD), np.full(t.size, VDD), 5e-9)
+
+
+# RIPPLE
+
+def test_ripple_of_known_depth():
+    depth = 0.02
+    modulation = 50e6
+    t = time_axis(50e-9)
+    swing = AMPLITUDE / 2 * (1 + depth * np.sin(2 * np.pi * modulation * t)) * np.sin(2 * np.pi * FREQUENCY * t)
+    vp, vn = VDD + swing, VDD - swing
+    assert measure.ripple_pct(t, vp, vn, 10e-9) == pytest.approx(200 * depth, abs=0.05)
+    assert measure.amplitude(t, vp, vn, 10e-9) == pytest.approx(AMPLITUDE, rel=5e-3)
+
+
+# START-UP
+
+def test_t90_growth_from_seed():
+    seed, tau, edge = 0.01, 5e-9, 5e-9
+    t = time_axis(300e-9)
+    en = enable(t, edge)
+    growth = AMPLITUDE / (1 + (AMPLITUDE / seed - 1) * np.exp(-(t - edge - 50e-12) / tau))
+    vp, vn = tank_pair(t, envelope=growth)
+    expected = tau * math.log(9 * (AMPLITUDE / seed - 1))
+    assert measure.t90(t, vp, vn, en, 50e-9) == pytest.approx(expected, abs=1 / FREQUENCY)
+
+
+def test_t90_settling_from_charged_tank():
+    tau, edge = 20e-9, 10e-9
+    t = time_axis(300e-9)
+    en = enable(t, edge)
+    growth = AMPLITUDE * np.clip(1 - np.exp(-(t - edge - 50e-12) / tau), 0, None)
+    vp, vn = tank_pair(t, envelope=growth)
+    assert measure.t90(t, vp, vn, en, 50e-9) == pytest.approx(tau * math.log(10), abs=1 / FREQUENCY)
+
+
+def test_t90_raises_without_settled_end():
+    seed, tau, edge = 0.01, 5e-9, 5e-9
+    t = time_axis(40e-9)
+    en = enable(t, edge)
+    growth = AMPLITUDE / (1 + (AMPLITUDE / seed - 1) * np.exp(-(t - edge) / tau))
+    vp, vn = tank_pair(t, envelope=growth)
+    with pytest.raises(MeasureError):
+        measure.t90(t, vp, vn, en, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.t90(t, vp, vn, en, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.t90(t, vp, vn, np.zeros(t.size), 20e-9)
+
+
+def test_t90_raises_when_envelope_ends_low():
+    t = time_axis(100e-9)
+    en = enable(t, 5e-9)
+    sag = AMPLITUDE * np.interp(t, [0, 50e-9, 100e-9], [1.2, 1.2, 0.8])
+    vp, vn = tank_pair(t, envelope=sag)
+    with pytest.raises(MeasureError):
+        measure.t90(t, vp, vn, en, 50e-9, ripple_limit_pct=50)
+    with pytest.raises(MeasureError):
+        measure.t90(t, vp, vn, en, 50e-9)
+
+
+# TANK
+
+def parallel_tank(frequency, inductance, capacitance, series, parallel):
+    omega = 2 * np.pi * frequency
+    admittance = 1 / parallel + 1j * omega * capacitance + 1 / (series + 1j * omega * inductance)
+    return 1 / admittance
+
+
+def analytic_tank(inductance, capacitance, series, parallel):
+    omega = math.sqrt(1 / (inductance * capacitance) - (series / inductance) ** 2)
+    rp = 1 / (1 / parallel + series * capacitance / inductance)
+    q = omega * capacitance * rp * (1 - capacitance * series**2 / inductance)
+    return omega / (2 * np.pi), rp, q
+
+
+def test_tank_resonance():
+    values = 6.25e-9, 0.68e-12, 8.0, 80e3
+    frequency = np.linspace(2.0e9, 3.0e9, 201)
+    f0, rp, q = analytic_tank(*values)
+    tank = measure.tank_resonance(frequency, parallel_tank(frequency, *values))
+    assert tank.f0 == pytest.approx(f0, rel=5e-3)
+    assert tank.rp == pytest.approx(rp, rel=5e-3)
+    assert tank.q_loaded == pytest.approx(q, rel=5e-3)
+
+
+def test_tank_without_crossing_raises():
+    frequency = np.linspace(1.0e9, 2.0e9, 101)
+    with pytest.raises(MeasureError):
+        measure.tank_resonance(frequency, parallel_tank(frequency, 6.25e-9, 0.68e-12, 8.0, 80e3))
+
+
+# NOISE AND FIGURES
+
+def test_noise_factor():
+    f0, rp, q = analytic_tank(6.25e-9, 0.68e-12, 8.0, 80e3)
+    frequency = np.linspace(2.0e9, 3.0e9, 101)
+    tank = 4 * 1.380649e-23 * 300 * rp / (1 + (2 * q * (frequency - f0) / f0) ** 2)
+    total = tank * (1 + 2.2 * frequency / f0)
+    assert measure.noise_factor(frequency, total, tank, f0, unit="V2/Hz") == pytest.approx(3.2, rel=5e-3)
+    assert measure.noise_factor(frequency, np.sqrt(total), np.sqrt(tank), f0, unit="V/rtHz") == pytest.approx(3.2, rel=5e-3)
+    with pytest.raises(MeasureError):
+        measure.noise_factor(frequency, tank, total, f0, unit="V2/Hz")
+    with pytest.raises(MeasureError):
+        measure.noise_factor(frequency, total, tank, 3.5e9, unit="V2/Hz")
+    with pytest.raises(MeasureError):
+        measure.noise_factor(frequency, total, tank, f0, unit="V")
+
+
+def test_leeson_by_hand():
+    # P_sig = 0.45^2 / 1600 = 1.265625e-4 W, 2 F k T = 5.43927e-20 J, floor -153.668 dB
+    # f0 / (2 Q df) = 146.108, 1 + 146.108^2 = 21348.5, +43.294 dB
+    phase_noise = measure.leeson(1e6, 2.44e9, 8.35, 800, 0.45, 5.5, 358.15)
+    assert phase_noise == pytest.approx(-110.374, abs=0.01)
+
+
+def test_leeson_raises_on_bad_input():
+    with pytest.raises(MeasureError):
+        measure.leeson(1e6, 2.44e9, 8.35, 800, 0.45, 0.5, 358.15)
+    with pytest.raises(MeasureError):
+        measure.leeson(1e6, 2.44e9, 8.35, 800, 0.0, 5.5, 358.15)
+
+
+# Low-Power LC-VCO using integrated MEMS passives (Saraf, Ramachandran, Oz, Fedder, Mukherjee,
+# Carnegie Mellon University), Table 2. The first column prints 187 dB, which is 186.7 dB rounded.
+@pytest.mark.parametrize("f0, phase_noise, power, expected", [
+    (2.84e9, -122, 2.75e-3, 186.7),
+    (2.4e9, -122, 13.5e-3, 178),
+    (2.6e9, -127, 15e-3, 184),
+])
+def test_figure_of_merit_published(f0, phase_noise, power, expected):
+    assert measure.figure_of_merit(f0, 1e6, phase_noise, power) == pytest.approx(expected, abs=0.5)
+
+
+# WORST OF RUNS
+
+def test_worst_both_orders():
+    values = [0.41, 0.36, 0.52]
+    assert measure.worst(values, "min") == 0.36
+    assert measure.worst(values[::-1], "min") == 0.36
+    assert measure.worst(values, "max") == 0.52
+    assert measure.worst(values[::-1], "max") == 0.52
+
+
+def test_worst_raises():
+    with pytest.raises(MeasureError):
+        measure.worst([], "min")
+    with pytest.raises(MeasureError):
+        measure.worst([0.4, float("nan")], "max")
+    with pytest.raises(MeasureError):
+        measure.worst([0.4, 0.5], "typical")
+
+
+# NGSPICE TABLES
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def rows(count, columns):
+    return "".join(" ".join(f"{row * 1e-12 + column:.8e}" for column in range(columns)) + "\n" for row in range(count))
+
+
+def test_read_transient(tmp_path):
+    path = write(tmp_path / "tran.txt", " time v(xdut.tp) v(xdut.tn)\n" + rows(20, 3))
+    table = measure.read_table(path, ["v(xdut.tp)", "v(xdut.tn)"])
+    assert table["time"] == pytest.approx(np.arange(20) * 1e-12)
+    assert table["v(xdut.tn)"] == pytest.approx(2 + np.arange(20) * 1e-12)
+
+
+@pytest.mark.parametrize("header", [" frequency v(z) v(z)", " frequency v(z)"])
+def test_read_complex(tmp_path, header):
+    path = write(tmp_path / "ac.txt", header + "\n" + rows(20, 3))
+    table = measure.read_table(path, ["v(z)"], scale="frequency", complex_values=True)
+    assert table["v(z)"] == pytest.approx(1 + 2j + np.arange(20) * 1e-12 * (1 + 1j))
+    with pytest.raises(MeasureError):
+        measure.read_table(path, ["v(z)"], scale="frequency")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\n\n",
+    " time v(xdut.tp)\n" + rows(20, 3),
+    " time v(xdut.tn) v(xdut.tp)\n" + rows(20, 3),
+    " frequency v(xdut.tp) v(xdut.tn)\n" + rows(20, 3),
+    " time v(xdut.tp) v(xdut.tn)\n" + rows(20, 2),
+    " time v(xdut.tp) v(xdut.tn)\n" + rows(20, 4),
+    " time v(xdut.tp) v(xdut.tn)\n" + rows(5, 3),
+    " time v(xdut.tp) v(xdut.tn)\n" + rows(10, 3) + "1e-9 1.2 oops\n" + rows(10, 3),
+    " time v(xdut.tp) v(xdut.tn)\n" + rows(10, 3) + "1e-9 1.2\n",
+    " time v(xdut.tp) v(xdut.tn)\n" + rows(10, 3).replace("1.00000000e+00", "nan", 1) + rows(10, 3),
+    " time v(xdut.tp) v(xdut.tn)\n" + rows(20, 3)[::-1],
+    " time v(xdut.tp) v(xdut.tn)\n" + rows(10, 3) + rows(10, 3),
+    " time v(xdut.tp) v(xdut.tn)\n" + rows(10, 3) + " time v(xdut.tp) v(xdut.tn)\n" + rows(10, 3),
+])
+def test_garbled_table_raises(tmp_path, text):
+    path = write(tmp_path / "tran.txt", text)
+    with pytest.raises(MeasureError):
+        measure.read_table(path, ["v(xdut.tp)", "v(xdut.tn)"])
+
+
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "absent.txt", ["v(xdut.tp)"])
+
+
+DECK = """* driven tank for the table reader
+itank tn tp dc 0 ac 1 sin(0 1m 2.44g)
+c1 tp tn 0.68p
+r1 tp tn 80k
+l1 tp mid 6.25n
+rs mid tn 8
+rbp tp bias 10meg
+rbn tn bias 10meg
+vbias bias 0 1.8
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 201 2g 3g
+let z = v(tp) - v(tn)
+wrdata {folder}/ac.txt z
+tran 1p 40n 0 2p
+wrdata {folder}/tran.txt v(tp) v(tn)
+quit
+.endc
+.end
+"""
+
+
+def test_ngspice_tables(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed to write real tables"
+    deck = write(tmp_path / "tank.cir", DECK.format(folder=tmp_path))
+    subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
+
+    ac = measure.read_table(tmp_path / "ac.txt", ["z"], scale="frequency", complex_values=True)
+    f0, rp, q = analytic_tank(6.25e-9, 0.68e-12, 8.0, 80e3)
+    tank = measure.tank_resonance(ac["frequency"], ac["z"])
+    assert tank.f0 == pytest.approx(f0, rel=5e-3)
+    assert tank.rp == pytest.approx(rp, rel=5e-3)
+    assert tank.q_loaded == pytest.approx(q, rel=5e-3)
+
+    tran = measure.read_table(tmp_path / "tran.txt", ["v(tp)", "v(tn)"])
+    t, vp, vn = tran["time"], tran["v(tp)"], tran["v(tn)"]
+    driven = abs(parallel_tank(np.array([FREQUENCY]), 6.25e-9, 0.68e-12, 8.0, 80e3))[0] * 1e-3
+    assert measure.settled_frequency(t, vp, vn, 20e-9) == pytest.approx(FREQUENCY, rel=1e-4)
+    assert measure.amplitude(t, vp, vn, 20e-9) == pytest.approx(driven, rel=5e-3)
+    assert measure.check_phase(t, vp, vn, np.sin(2 * np.pi * FREQUENCY * t), 20e-9) > 0.5
