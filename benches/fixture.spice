@@ -6,7 +6,9 @@ vddl vddl 0 {vdd}
 * CONTROLS THROUGH 1 KOHM, 100 PS EDGES
 * Code 011 and 0.9 V is the 2.44 GHz setting at the typical corner
 .param code2=0 code1=1 code0=1 tune=0.9
-ven en_drive 0 pwl(0 0 2n 0 2.1n {vdd})
+* en_low is the level before the edge, so an operating point can be taken enabled
+.param en_low=0
+ven en_drive 0 pwl(0 {en_low} 2n {en_low} 2.1n {vdd})
 ren en_drive en 1k
 vb2 b2_drive 0 {code2*vdd}
 rb2 b2_drive b2 1k

@@ -12,6 +12,7 @@ ROOT = Path.cwd()
 RUN = Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
 TEMPERATURE_K = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 BOLTZMANN = 1.380649e-23
 TARGET_HZ = 2.44e9
@@ -50,7 +51,7 @@ def deck(name, control):
 
 
 def settings(code, tune):
-    return "\n".join([f"alterparam code2={code[0]}", f"alterparam code1={code[1]}",
+    return "\n".join([f"alterparam en_low={VDD}", f"alterparam code2={code[0]}", f"alterparam code1={code[1]}",
                       f"alterparam code0={code[2]}", f"alterparam tune={tune}", "reset"])
 
 
@@ -111,10 +112,20 @@ def amplitude(code, tune):
 
 
 def shares(output):
-    # Per-device noise at 2.44 GHz from the summary run, largest first
-    found = re.findall(r"^(onoise_\S+)\s*=\s*(\S+)$", output, re.MULTILINE)
-    parts = {name: float(value) for name, value in found if name != "onoise_total"}
-    return sorted(parts.items(), key=lambda item: -item[1])
+    # Noise power at 2.44 GHz from the summary run, summed over each block of the IP
+    # ngspice prints each contribution in V/rtHz, and its parts under longer names
+    found = dict(re.findall(r"^onoise[._](\S+) = (\S+)$", output, re.MULTILINE))
+    parts = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_1overf|_thermal)$")
+    devices = [name for name in found if not parts.search(name) and name not in ("spectrum", "total")]
+    blocks = {}
+    for name in devices:
+        match = re.search(r"xdut\.(?:xcore\.)?x(\w+)", name) or re.search(r"\.x(load)\.", name)
+        block = match.group(1) if match else "bench"
+        blocks[block] = blocks.get(block, 0.0) + float(found[name]) ** 2
+    total = sum(blocks.values())
+    if not blocks or total <= 0:
+        raise cm.MeasureError("noise summary lists no device")
+    return {block: value / total for block, value in blocks.items()}
 
 
 def main():
@@ -136,7 +147,7 @@ def main():
 
     # NOISE FACTOR
     noise = cm.read_table(RUN / "noise.txt", ["onoise_spectrum"], scale="frequency")
-    tank_density = 4 * BOLTZMANN * TEMPERATURE_K / resonance.rp * np.abs(z_total) ** 2
+    tank_density = np.sqrt(4 * BOLTZMANN * TEMPERATURE_K / resonance.rp) * np.abs(z_total)
     factor = cm.noise_factor(frequency, noise["onoise_spectrum"], tank_density, f0, unit="V/rtHz")
 
     # LEESON ESTIMATE
@@ -152,9 +163,8 @@ def main():
     print(f"band_code = {int(code, 2)}")
     print(f"vtune_v = {tune:.3f}")
     print(f"divider_n = {abs(np.interp(f0, frequency, divider)):.3f}")
-    total = sum(value for _, value in shares(output)) or float("nan")
-    for name, value in shares(output)[:6]:
-        print(f"{name} at {value / total:.3f} of the noise power", file=sys.stderr)
+    for block, share in sorted(shares(output).items()):
+        print(f"noise_share_{block}_pct = {100 * share:.2f}")
 
 
 if __name__ == "__main__":

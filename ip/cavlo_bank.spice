@@ -2,8 +2,8 @@
 
 * FIXED CAPACITANCE
 * Two anti-parallel plates keep the top and bottom plate loads equal on TP and TN
-xcfa TP TN sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12
-xcfb TN TP sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12
+xcfa TP TN sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xcfb TN TP sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 
 * BIT 0, 28 FF DIFFERENTIAL
 * 56 fF plates in series give 28 fF across the tank when the switch is on
