@@ -30,6 +30,7 @@ xload vddl 0 outp outn loadp loadn cavlo_divider_load
 * START-UP KICKS
 * The symmetric schematic makes no noise in a transient, so 10 mV differential
 * kicks (7 fC into the tank) arrive every 20 ns from the EN edge until 102 ns.
-ikick xdut.tn xdut.tp pwl(0 0 2n 0 2.05n 140u 2.1n 0 22n 0 22.05n 140u 22.1n 0
-+ 42n 0 42.05n 140u 42.1n 0 62n 0 62.05n 140u 62.1n 0 82n 0 82.05n 140u 82.1n 0
-+ 102n 0 102.05n 140u 102.1n 0)
+.param kick=140u
+ikick xdut.tn xdut.tp pwl(0 0 2n 0 2.05n {kick} 2.1n 0 22n 0 22.05n {kick} 22.1n 0
++ 42n 0 42.05n {kick} 42.1n 0 62n 0 62.05n {kick} 62.1n 0 82n 0 82.05n {kick} 82.1n 0
++ 102n 0 102.05n {kick} 102.1n 0)

@@ -107,7 +107,7 @@ def amplitude(code, tune):
     deck("amplitude", control)
     table = cm.read_table(RUN / "amplitude.txt", ["v(xdut.tp)", "v(xdut.tn)"])
     t, tp, tn = table["time"], table["v(xdut.tp)"], table["v(xdut.tn)"]
-    cm.check_antiphase(t, tp, tn, 110e-9, 149e-9)
+    cm.check_antiphase(t, tp, tn, 110e-9, 149e-9, max_ratio=0.5)
     return cm.amplitude(t, tp, tn, 110e-9, 149e-9)
 
 

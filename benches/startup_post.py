@@ -16,7 +16,7 @@ def measure(name):
     table = cm.read_table(RUN / f"startup_{name}.txt", VECTORS)
     t = table["time"]
     tp, tn, en = table["v(xdut.tp)"], table["v(xdut.tn)"], table["v(en)"]
-    cm.check_antiphase(t, tp, tn, *SETTLED)
+    cm.check_antiphase(t, tp, tn, *SETTLED, max_ratio=0.5)
     edge = cm.rising_edge(t, en)
 
     # START-UP AND SETTLED ENVELOPE
@@ -31,9 +31,13 @@ def measure(name):
     supply = -table["i(vdd)"]
     for label, wave in [("iref", table["v(iref)"]), ("vgb", table["v(xdut.xcore.vgb)"]),
                         ("gate", table["v(xdut.xcore.xpair.gp)"]), ("supply_current", supply)]:
-        # Averaging over 2 ns takes out the carrier that rides on the gate and supply
+        # Averaging over 2 ns takes out the carrier that rides on the gate and supply.
+        # These times only explain t90, so one that cannot be taken is reported and left out.
         smooth_t, smooth = cm.moving_average(t, wave, window=2e-9, step=10e-12)
-        figures[f"settle_{label}_ns"] = 1e9 * cm.settle_time(smooth_t, smooth, edge, SETTLED)
+        try:
+            figures[f"settle_{label}_ns"] = 1e9 * cm.settle_time(smooth_t, smooth, edge, SETTLED)
+        except cm.MeasureError as error:
+            print(f"startup {name}: no settling time for {label}: {error}", file=sys.stderr)
 
     # PEAK OXIDE VOLTAGES
     vtune = table["v(vtune)"]

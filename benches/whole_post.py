@@ -32,8 +32,8 @@ def main():
     t = table["time"]
     tp, tn = table["v(xdut.tp)"], table["v(xdut.tn)"]
     outp, outn = table["v(outp)"], table["v(outn)"]
-    cm.check_antiphase(t, tp, tn, *SETTLED)
-    cm.check_antiphase(t, outp, outn, *SETTLED)
+    cm.check_antiphase(t, tp, tn, *SETTLED, max_ratio=0.5)
+    cm.check_antiphase(t, outp, outn, *SETTLED, max_ratio=0.5)
     for name in ("v(loadp)", "v(loadn)"):
         check_switching(t, table[name], table["v(vddl)"])
 

@@ -35,7 +35,7 @@ xpnb NB pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=
 xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one buffer finger
 
 * REPLICA
-xrep rep rep rep_src VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pair finger, 12.5 uA at 1.25 uA/um
+xrep rep rep rep_src VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one pair finger at the pair's 2.5 uA/um
 xrsrc rep_src VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27 ; 0.37 V at 13 uA, 30 mV under the tail target because the pair runs at higher VDS than the replica
 
 * VGB FOLLOWER

@@ -1,0 +1,38 @@
+PYTHON ?= python3
+CONFIG := signoff/cavlo.toml
+REVIEW := build/review
+
+.PHONY: setup test main signoff review clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e .
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+main: setup
+	signoff sim $(CONFIG) whole --corner tt
+
+signoff: setup
+	signoff run $(CONFIG)
+
+# DESIGN REVIEW RUNS
+# One bench at one corner each, run one after another because a bench keeps one run folder
+review: setup
+	mkdir -p $(REVIEW)
+	signoff sim $(CONFIG) coverage --corner ss_cold > $(REVIEW)/dr1_coverage_ss_cold.txt
+	signoff sim $(CONFIG) startup --corner ss_cold --samples 0 > $(REVIEW)/dr3_startup_ss_cold.txt
+	signoff sim $(CONFIG) startup --corner ss_hot --samples 0 > $(REVIEW)/dr3_startup_ss_hot.txt
+	signoff sim $(CONFIG) startup --corner tt --samples 0 > $(REVIEW)/dr4_startup_tt.txt
+	signoff sim $(CONFIG) startup_nokick --corner tt > $(REVIEW)/dr4_startup_nokick_tt.txt
+	signoff sim $(CONFIG) load_doubled --corner tt > $(REVIEW)/dr6_load_doubled_tt.txt
+	signoff sim $(CONFIG) pair_op --corner ss_hot > $(REVIEW)/dr7_pair_op_ss_hot.txt
+	signoff sim $(CONFIG) phase_noise --corner ss_hot > $(REVIEW)/dr8_phase_noise_ss_hot.txt
+	signoff sim $(CONFIG) tank_ac --corner tt > $(REVIEW)/dr9_tank_ac_tt.txt
+	signoff sim $(CONFIG) startup --corner ff_hot --samples 0 > $(REVIEW)/dr10_startup_ff_hot.txt
+	signoff sim $(CONFIG) whole --corner ss_cold --samples 0 > $(REVIEW)/dr11_whole_ss_cold.txt
+	head -n 1 $(REVIEW)/*.txt
+
+clean:
+	rm -rf build spec
