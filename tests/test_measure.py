@@ -365,3 +365,42 @@ def test_ngspice_tables(tmp_path):
     assert measure.settled_frequency(t, vp, vn, 20e-9) == pytest.approx(FREQUENCY, rel=1e-4)
     assert measure.amplitude(t, vp, vn, 20e-9) == pytest.approx(driven, rel=5e-3)
     assert measure.check_phase(t, vp, vn, np.sin(2 * np.pi * FREQUENCY * t), 20e-9) > 0.5
+
+
+# BIAS SETTLING
+
+def test_rising_edge():
+    t = time_axis(20e-9)
+    assert measure.rising_edge(t, enable(t, 5e-9)) == pytest.approx(5.05e-9, abs=20e-12)
+    with pytest.raises(MeasureError):
+        measure.rising_edge(t, np.full_like(t, 0.7))
+
+
+def test_moving_average_removes_carrier():
+    t = time_axis(40e-9)
+    wave = 1.1 + 0.2 * np.sin(2 * np.pi * FREQUENCY * t)
+    smooth_t, smooth = measure.moving_average(t, wave, window=1 / FREQUENCY * 5, step=1e-12)
+    assert smooth_t[0] >= t[0] and smooth_t[-1] <= t[-1]
+    assert np.max(np.abs(smooth - 1.1)) < 0.005
+    with pytest.raises(MeasureError):
+        measure.moving_average(t, wave, window=30e-9, step=10e-12)
+
+
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+def test_settle_time_of_exponential_step(direction):
+    tau, edge = 8e-9, 5e-9
+    t = time_axis(150e-9)
+    wave = 0.3 + direction * 0.8 * (1 - np.exp(-np.clip(t - edge, 0, None) / tau))
+    settle = measure.settle_time(t, wave, edge, (120e-9, 149e-9))
+    assert settle == pytest.approx(tau * math.log(10), rel=0.01)
+
+
+def test_settle_time_refuses_unsettled_or_flat():
+    t = time_axis(150e-9)
+    ramp = t / t[-1]
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, ramp, 5e-9, (120e-9, 149e-9))
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, np.full_like(t, 0.4), 5e-9, (120e-9, 149e-9))
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, ramp, 130e-9, (120e-9, 149e-9))

@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each entry is a failure met while the circuit was built, with its cause and
+its fix. Figures are from the schematic.
+
+Bank switch shorted to its control pin
+--------------------------------------
+The first bank netlist named the switch terminals ``b0`` to ``b2``. ngspice
+folds case, so these were the bit pins ``B0`` to ``B2``, and each slice's
+switch had one side tied to its own gate drive. The bank .ac showed a Q of 5
+and almost no step between codes. The terminals are now ``sp0`` to ``sp2``
+and ``sn0`` to ``sn2``, and the bank Q is 80 to 120 at 2 to 3 GHz with bits
+101 on.
+
+Pair too wide for the tank budget
+---------------------------------
+The pair was first sized at 400 um a side from the plan. Its .ac at ss_hot
+(benches/pair_op.sp) gave 318 fF of differential tank capacitance and a
+divider ratio of only 0.48, which left too little room for the bank and the
+varactor inside 0.56 pF at code 000. At 200 um a side the pair gives 8.4 mS
+instead of 9.2 mS, a divider ratio of 0.62 with the same C1, and 227 fF, so
+the pair was halved.
+
+Band too high after the first tank sizing
+-----------------------------------------
+With the planned bank plates, the tank .ac at tt put code 111 at 2.47 GHz and
+code 000 at 3.08 GHz, because the slice step came out at 23 fF and the fixed
+capacitance was short. The plates were widened by 11% (28 fF a step) and the
+fixed MIM was raised to 2 x 125 fF. The first transient of the whole circuit
+then ran at 2.41 GHz at code 011 and 0.9 V, because the large-signal
+frequency lies about 1% under the small-signal one, so the fixed plates were
+trimmed to 7.9 um, which put the whole circuit at 2.440 GHz.
+
+Noise factor read at a disabled operating point
+-----------------------------------------------
+The phase-noise bench first took its .op with EN low, because the bench
+fixture drives EN from 0 V before its edge. The pair was off, so the
+estimate came out with F = 0.99 and the pair's share near zero. The fixture
+now takes the level before the edge as a parameter (``en_low``), and the
+phase-noise decks set it to VDD, which gives F = 6.5 at tt.
+
+Per-device noise summed as densities
+------------------------------------
+ngspice prints each device's noise contribution in V/rtHz, not in V^2/Hz.
+The first share table added them as printed. The bench now squares each
+contribution before adding it up by block.
+
+VGB follower on a pfet flipped voltage follower
+-----------------------------------------------
+The first VGB driver was a pfet flipped voltage follower. At ff_hot it needs
+VDD minus the shunt device's VSG below VGB, which does not fit, and VGB ran
+to 1.46 V. An nfet follower cannot make 1.14 V from 1.62 V at ss_cold either.
+VGB is now driven by a five-transistor amplifier with a pfet pull-up, which
+holds VGB within 35 mV of its replica.
+
+VGB tracking against the replica
+--------------------------------
+This one is open. The replica stands on IREF times a res_high_po, so its
+source voltage moves with the resistor corner. With the first replica size
+VGB sat 80 mV under the pair's need at ss_cold and 115 mV over it at ss_hot.
+The tail node stays between 0.33 and 0.50 V, so the cascode keeps working
+and every measured row is met. A reference that mixes a VGS with an IR drop
+should hold it within about 20 mV. It has not been tried.
+
+Start-up measure voided by a bias diagnostic
+--------------------------------------------
+The start-up bench prints when IREF, VGB, a gate node and the supply current
+settle after enable. These times explain t90 and are not rows, but a node
+that never settled made the whole post-processing fail, so the rows lost
+their figures too. A bias time that cannot be taken is now reported in the
+log and left out, while t90, amplitude and ripple still fail the run when
+they cannot be measured.
+
+Tank common mode at ss_hot
+--------------------------
+The check that the tank nodes swing in antiphase first allowed a common-mode
+to differential ratio of 0.2. At ss_hot the second harmonic at the tail
+lifts the tank's common mode to a ratio of 0.20, and the start-up and
+coverage benches failed on it. Two nodes in phase give a ratio of 1 or more,
+so the check now allows 0.5.
