@@ -20,9 +20,5 @@ let ip = -i(vdd)*v(vdd)*1e3
 let load = -i(vddl)*v(vddl)*1e3
 meas tran total_doubled_mw avg ip from=120n to=179n
 meas tran load_doubled_mw avg load from=120n to=179n
-echo "total_mw = $&total_mw"
-echo "load_mw = $&load_mw"
-echo "total_doubled_mw = $&total_doubled_mw"
-echo "load_doubled_mw = $&load_doubled_mw"
 .endc
 .end
