@@ -32,6 +32,9 @@ review: setup
 	signoff sim $(CONFIG) tank_ac --corner tt > $(REVIEW)/dr9_tank_ac_tt.txt
 	signoff sim $(CONFIG) startup --corner ff_hot --samples 0 > $(REVIEW)/dr10_startup_ff_hot.txt
 	signoff sim $(CONFIG) whole --corner ss_cold --samples 0 > $(REVIEW)/dr11_whole_ss_cold.txt
+	for corner in tt ss_cold ss_hot ff_hot; do \
+		signoff sim $(CONFIG) vgb_step --corner $$corner --samples 0 > $(REVIEW)/vgb_step_$$corner.txt || exit 1; \
+	done
 	head -n 1 $(REVIEW)/*.txt
 
 clean:

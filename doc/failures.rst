@@ -16,7 +16,7 @@ and ``sn0`` to ``sn2``, and the bank Q is 80 to 120 at 2 to 3 GHz with bits
 Pair too wide for the tank budget
 ---------------------------------
 The pair was first sized at 400 um a side from the plan. Its .ac at ss_hot
-(benches/pair_op.sp) gave 318 fF of differential tank capacitance and a
+(benches/pair_op.sp, run by hand in ngspice's default mode) gave 318 fF of differential tank capacitance and a
 divider ratio of only 0.48, which left too little room for the bank and the
 varactor inside 0.56 pF at code 000. At 200 um a side the pair gives 8.4 mS
 instead of 9.2 mS, a divider ratio of 0.62 with the same C1, and 227 fF, so
@@ -57,11 +57,14 @@ holds VGB within 35 mV of its replica.
 VGB tracking against the replica
 --------------------------------
 This one is open. The replica stands on IREF times a res_high_po, so its
-source voltage moves with the resistor corner. With the first replica size
-VGB sat 80 mV under the pair's need at ss_cold and 115 mV over it at ss_hot.
-The tail node stays between 0.33 and 0.50 V, so the cascode keeps working
-and every measured row is met. A reference that mixes a VGS with an IR drop
-should hold it within about 20 mV. It has not been tried.
+source voltage moves with the resistor corner and with the pfet mirror that
+feeds it. An .op of the core with EN high, in the sign-off's simulator mode,
+puts VGB 45 mV over the pair's need at tt, 86 mV under it at ss_cold, 69 mV
+over at ss_hot and 205 mV over at ff_hot, where the need is VGB for a 0.4 V
+tail in the pair_op bench. The tail node stays between 0.33 and 0.58 V, so
+the cascode keeps working and every measured row is met. A reference that
+mixes a VGS with an IR drop should hold VGB within a few tens of mV. It has
+not been tried.
 
 Start-up measure voided by a bias diagnostic
 --------------------------------------------
@@ -79,3 +82,15 @@ to differential ratio of 0.2. At ss_hot the second harmonic at the tail
 lifts the tank's common mode to a ratio of 0.20, and the start-up and
 coverage benches failed on it. Two nodes in phase give a ratio of 1 or more,
 so the check now allows 0.5.
+
+Replica sized in the wrong simulator mode
+-----------------------------------------
+The first sizing decks ran ngspice in its default mode, while the sign-off
+runs it in the kit's HSPICE-compatible mode (``ngbehavior=hsa``). The two
+modes treat a multi-finger device differently, and a four-finger pfet of the
+bias mirror gave 25% more current under the sign-off's mode. The replica
+then stood at 0.54 V instead of 0.37 V, VGB sat near 1.34 V at tt and the
+tail node near 0.60 V. Every row was still met, so only a look at VGB during
+the VGB step bench showed it. The replica's resistor was shortened from
+27 um to 18 um, which puts VGB at 1.15 V and the tail at 0.44 V at tt. Every
+scratch deck now runs in the sign-off's mode.

@@ -36,7 +36,7 @@ xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58
 
 * REPLICA
 xrep rep rep rep_src VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one pair finger at the pair's 2.5 uA/um
-xrsrc rep_src VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27 ; 0.37 V at 13 uA, 30 mV under the tail target because the pair runs at higher VDS than the replica
+xrsrc rep_src VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18 ; 0.38 V at tt, which keeps the tail between 0.33 and 0.58 V over the corners
 
 * VGB FOLLOWER
 xota ota_tail ref_gate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; about 8 uA
