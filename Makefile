@@ -18,22 +18,23 @@ signoff: setup
 	signoff run $(CONFIG)
 
 # DESIGN REVIEW RUNS
-# One bench at one corner each, run one after another because a bench keeps one run folder
+# One bench at one corner each, run one after another because a bench keeps one run folder.
+# A run that misses a row there (function_typical belongs to tt alone) is recorded with its exit code.
 review: setup
 	mkdir -p $(REVIEW)
-	signoff sim $(CONFIG) coverage --corner ss_cold > $(REVIEW)/dr1_coverage_ss_cold.txt
-	signoff sim $(CONFIG) startup --corner ss_cold --samples 0 > $(REVIEW)/dr3_startup_ss_cold.txt
-	signoff sim $(CONFIG) startup --corner ss_hot --samples 0 > $(REVIEW)/dr3_startup_ss_hot.txt
-	signoff sim $(CONFIG) startup --corner tt --samples 0 > $(REVIEW)/dr4_startup_tt.txt
-	signoff sim $(CONFIG) startup_nokick --corner tt > $(REVIEW)/dr4_startup_nokick_tt.txt
-	signoff sim $(CONFIG) load_doubled --corner tt > $(REVIEW)/dr6_load_doubled_tt.txt
-	signoff sim $(CONFIG) pair_op --corner ss_hot > $(REVIEW)/dr7_pair_op_ss_hot.txt
-	signoff sim $(CONFIG) phase_noise --corner ss_hot > $(REVIEW)/dr8_phase_noise_ss_hot.txt
-	signoff sim $(CONFIG) tank_ac --corner tt > $(REVIEW)/dr9_tank_ac_tt.txt
-	signoff sim $(CONFIG) startup --corner ff_hot --samples 0 > $(REVIEW)/dr10_startup_ff_hot.txt
-	signoff sim $(CONFIG) whole --corner ss_cold --samples 0 > $(REVIEW)/dr11_whole_ss_cold.txt
+	signoff sim $(CONFIG) coverage --corner ss_cold > $(REVIEW)/dr1_coverage_ss_cold.txt 2>&1 || echo "exit $$?" >> $(REVIEW)/dr1_coverage_ss_cold.txt
+	signoff sim $(CONFIG) startup --corner ss_cold --samples 0 > $(REVIEW)/dr3_startup_ss_cold.txt 2>&1 || echo "exit $$?" >> $(REVIEW)/dr3_startup_ss_cold.txt
+	signoff sim $(CONFIG) startup --corner ss_hot --samples 0 > $(REVIEW)/dr3_startup_ss_hot.txt 2>&1 || echo "exit $$?" >> $(REVIEW)/dr3_startup_ss_hot.txt
+	signoff sim $(CONFIG) startup --corner tt --samples 0 > $(REVIEW)/dr4_startup_tt.txt 2>&1 || echo "exit $$?" >> $(REVIEW)/dr4_startup_tt.txt
+	signoff sim $(CONFIG) startup_nokick --corner tt > $(REVIEW)/dr4_startup_nokick_tt.txt 2>&1 || echo "exit $$?" >> $(REVIEW)/dr4_startup_nokick_tt.txt
+	signoff sim $(CONFIG) load_doubled --corner tt > $(REVIEW)/dr6_load_doubled_tt.txt 2>&1 || echo "exit $$?" >> $(REVIEW)/dr6_load_doubled_tt.txt
+	signoff sim $(CONFIG) pair_op --corner ss_hot > $(REVIEW)/dr7_pair_op_ss_hot.txt 2>&1 || echo "exit $$?" >> $(REVIEW)/dr7_pair_op_ss_hot.txt
+	signoff sim $(CONFIG) phase_noise --corner ss_hot > $(REVIEW)/dr8_phase_noise_ss_hot.txt 2>&1 || echo "exit $$?" >> $(REVIEW)/dr8_phase_noise_ss_hot.txt
+	signoff sim $(CONFIG) tank_ac --corner tt > $(REVIEW)/dr9_tank_ac_tt.txt 2>&1 || echo "exit $$?" >> $(REVIEW)/dr9_tank_ac_tt.txt
+	signoff sim $(CONFIG) startup --corner ff_hot --samples 0 > $(REVIEW)/dr10_startup_ff_hot.txt 2>&1 || echo "exit $$?" >> $(REVIEW)/dr10_startup_ff_hot.txt
+	signoff sim $(CONFIG) whole --corner ss_cold --samples 0 > $(REVIEW)/dr11_whole_ss_cold.txt 2>&1 || echo "exit $$?" >> $(REVIEW)/dr11_whole_ss_cold.txt
 	for corner in tt ss_cold ss_hot ff_hot; do \
-		signoff sim $(CONFIG) vgb_step --corner $$corner --samples 0 > $(REVIEW)/vgb_step_$$corner.txt || exit 1; \
+		signoff sim $(CONFIG) vgb_step --corner $$corner --samples 0 > $(REVIEW)/vgb_step_$$corner.txt 2>&1 || echo "exit $$?" >> $(REVIEW)/vgb_step_$$corner.txt; \
 	done
 	head -n 1 $(REVIEW)/*.txt
 

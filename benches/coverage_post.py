@@ -1,5 +1,4 @@
 import os
-import sys
 from pathlib import Path
 
 import cavlo_measure as cm
@@ -24,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except cm.MeasureError as error:
-        print(f"coverage: measure failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    cm.run("coverage", main)

@@ -1,7 +1,6 @@
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -101,14 +100,17 @@ def small_signal(code, tune):
     return float(gm.group(1)), output
 
 
-def amplitude(code, tune):
-    control = "\n".join([settings(code, tune), "save v(xdut.tp) v(xdut.tn)", "tran 5p 150n 0 5p",
-                         "wrdata amplitude.txt v(xdut.tp) v(xdut.tn)"])
+def large_signal(code, tune):
+    vectors = "v(xdut.tp) v(xdut.tn) i(vdd) v(vdd)"
+    control = "\n".join([settings(code, tune), f"save {vectors}", "tran 5p 150n 0 5p",
+                         f"wrdata amplitude.txt {vectors}"])
     deck("amplitude", control)
-    table = cm.read_table(RUN / "amplitude.txt", ["v(xdut.tp)", "v(xdut.tn)"])
+    table = cm.read_table(RUN / "amplitude.txt", vectors.split())
     t, tp, tn = table["time"], table["v(xdut.tp)"], table["v(xdut.tn)"]
     cm.check_antiphase(t, tp, tn, 110e-9, 149e-9, max_ratio=0.5)
-    return cm.amplitude(t, tp, tn, 110e-9, 149e-9)
+    window = t >= 110e-9
+    power = -np.trapezoid((table["i(vdd)"] * table["v(vdd)"])[window], t[window]) / (t[window][-1] - t[window][0])
+    return cm.amplitude(t, tp, tn, 110e-9, 149e-9), float(power)
 
 
 def shares(output):
@@ -151,7 +153,7 @@ def main():
     factor = cm.noise_factor(frequency, noise["onoise_spectrum"], tank_density, f0, unit="V/rtHz")
 
     # LEESON ESTIMATE
-    swing = amplitude(code, tune)
+    swing, power = large_signal(code, tune)
     pn = cm.leeson(OFFSET_HZ, f0, resonance.q_loaded, resonance.rp, swing, factor, TEMPERATURE_K)
 
     print(f"pn_1mhz_dbc = {pn:.2f}")
@@ -160,6 +162,8 @@ def main():
     print(f"rp_ohm = {resonance.rp:.1f}")
     print(f"amplitude_v = {swing:.4f}")
     print(f"noise_factor = {factor:.3f}")
+    print(f"power_mw = {1e3 * power:.4f}")
+    print(f"fom_db = {cm.figure_of_merit(f0, OFFSET_HZ, pn, power):.2f}")
     print(f"band_code = {int(code, 2)}")
     print(f"vtune_v = {tune:.3f}")
     print(f"divider_n = {abs(np.interp(f0, frequency, divider)):.3f}")
@@ -168,8 +172,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except cm.MeasureError as error:
-        print(f"phase_noise: measure failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    cm.run("phase_noise", main)

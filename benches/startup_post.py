@@ -58,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except cm.MeasureError as error:
-        print(f"startup: measure failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    cm.run("startup", main)

@@ -1,5 +1,4 @@
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -32,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except cm.MeasureError as error:
-        print(f"vgb_step: measure failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    cm.run("vgb_step", main)

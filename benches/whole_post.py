@@ -1,5 +1,4 @@
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -47,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except cm.MeasureError as error:
-        print(f"whole: measure failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    cm.run("whole", main)

@@ -1,3 +1,4 @@
+from .bench import run
 from .errors import MeasureError
 from .limits import worst
 from .table import read_table
@@ -8,6 +9,6 @@ from .waveform import (amplitude, check_antiphase, check_phase, envelope, moving
 __all__ = [
     "MeasureError", "Resonance", "amplitude", "check_antiphase", "check_phase", "envelope",
     "figure_of_merit", "leeson", "moving_average", "noise_factor", "read_table", "ripple_pct", "rising_edge",
-    "settle_time", "settled_frequency",
+    "run", "settle_time", "settled_frequency",
     "t90", "tank_resonance", "worst",
 ]

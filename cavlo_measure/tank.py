@@ -4,6 +4,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
+from .checks import axis_and_columns
 from .errors import MeasureError
 
 BOLTZMANN = 1.380649e-23  # J/K
@@ -16,20 +17,7 @@ class Resonance(NamedTuple):
 
 
 def _sweep(frequency, *columns, dtype=float):
-    frequency = np.asarray(frequency, dtype=float)
-    if frequency.ndim != 1 or frequency.size < 4:
-        raise MeasureError("frequency must be a vector of at least 4 points")
-    if not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency must be finite and strictly increasing")
-    checked = []
-    for column in columns:
-        column = np.asarray(column, dtype=dtype)
-        if column.shape != frequency.shape:
-            raise MeasureError(f"data of shape {column.shape} against frequency of shape {frequency.shape}")
-        if not np.all(np.isfinite(column)):
-            raise MeasureError("data holds a non-finite value")
-        checked.append(column)
-    return frequency, checked
+    return axis_and_columns(frequency, columns, "frequency", 4, dtype)
 
 
 def _positive(**values):

@@ -1,25 +1,13 @@
 import numpy as np
 
+from .checks import axis_and_columns
 from .errors import MeasureError
 
 
 # INPUT CHECKS
 
 def _signals(t, *waves):
-    t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or t.size < 3:
-        raise MeasureError("time must be a vector of at least 3 points")
-    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
-        raise MeasureError("time must be finite and strictly increasing")
-    checked = []
-    for wave in waves:
-        wave = np.asarray(wave, dtype=float)
-        if wave.shape != t.shape:
-            raise MeasureError(f"waveform of shape {wave.shape} against time of shape {t.shape}")
-        if not np.all(np.isfinite(wave)):
-            raise MeasureError("waveform holds a non-finite value")
-        checked.append(wave)
-    return t, checked
+    return axis_and_columns(t, waves, "time", 3)
 
 
 def _window(t, start, stop):

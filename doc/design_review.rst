@@ -37,17 +37,17 @@ Findings on the plan
        and the gate nodes charge one after another
      - high
      - VGB driven by an amplifier with a pfet pull-up, gate RC near 8 ns
-     - startup at ss_cold: IREF settles in 6.0 ns, VGB 59.8 ns, gate node
-       46.2 ns, supply current 57.5 ns, t90 37.3 ns. At ss_hot: 8.0, 36.3,
-       72.9, 76.5 and t90 45.6 ns. The amplitude reaches 90% before the bias
-       is within 10% of its final value
+     - startup at ss_cold, code 111 at 0.3 V: IREF settles in 6.0 ns, VGB
+       45.9 ns, gate node 42.8 ns, supply current 52.8 ns, t90 39.9 ns. At
+       ss_hot: 8.0, 51.2, 57.2, 72.0 and t90 46.1 ns. The amplitude reaches
+       90% before the supply current is within 10% of its final value
    * - DR4
      - A single kick at the EN edge dies before the pair has gain, so the
        symmetric schematic starts from round-off or never
      - medium
      - 10 mV differential kicks every 20 ns from the EN edge to 102 ns
-     - startup at tt: t90 = 27.7 ns with the kicks. startup_nokick at tt:
-       t90 = 40.1 ns, so the two differ. Without kicks the schematic still
+     - startup at tt: t90 = 29.9 ns with the kicks. startup_nokick at tt:
+       t90 = 42.9 ns, so the two differ. Without kicks the schematic still
        starts, from the asymmetry of the bias ramp
    * - DR5
      - Model frequency misses the transistors by more than 0.25%
@@ -60,8 +60,8 @@ Findings on the plan
        power
      - medium
      - The IP and the load have their own supplies
-     - load_doubled at tt: total_mw = 2.7882 with the load's tail as drawn
-       and 2.7885 with it doubled, while load_mw goes from 0.726 to 1.352
+     - load_doubled at tt: total_mw = 2.7556 with the load's tail as drawn
+       and 2.7566 with it doubled, while load_mw goes from 0.726 to 1.351
    * - DR7
      - A pair wide enough for a loop gain of 2 at ss_hot adds 200 to
        330 fF to the tank
@@ -76,9 +76,9 @@ Findings on the plan
        phase-noise margin at ss_hot
      - medium
      - Budget of F = 5.5, decided by the first run at ss_hot
-     - phase_noise at ss_hot: F = 6.84, Q_L = 10.2, Rp = 984 ohm,
-       amplitude 0.946 V, -116.7 dBc/Hz. The pair gives 84% of the noise
-       power, the inductor 12.4% and the buffer 3.0%
+     - phase_noise at ss_hot: F = 6.63, Q_L = 10.4, Rp = 1009 ohm,
+       amplitude 0.938 V, -116.9 dBc/Hz, figure of merit 180.7 dB. The pair
+       gives 83% of the noise power, the inductor 13% and the buffer 3%
    * - DR9
      - Small pull-ups on the off bank switches carry the tank swing and
        lower Rp at code 000
@@ -92,8 +92,8 @@ Findings on the plan
      - medium
      - Peak voltages printed by the start-up bench, to be stated in the
        datasheet
-     - startup at ff_hot: varactor V_GS 2.15 V (code 111, 0.3 V), pair
-       V_DG 2.47 V and off bank switch 2.59 V (code 000, 1.5 V). These exceed
+     - startup at ff_hot: varactor V_GS 2.14 V (code 111, 0.3 V), pair
+       V_DG 2.48 V and off bank switch 2.58 V (code 000, 1.5 V). These exceed
        the rating for part of each cycle. Oxide reliability is not judged
        here
    * - DR11
@@ -102,14 +102,57 @@ Findings on the plan
      - medium
      - Load input pair coupled through MIM with its own gate bias, buffer at
        0.15 mA a side
-     - whole at ss_cold: output common mode 0.857 V, load tail V_DS
-       0.352 V, buffer output 0.614 V
+     - whole at ss_cold: output common mode 0.855 V, load tail V_DS
+       0.351 V, buffer output 0.610 V
    * - DR12
      - The faults rerun their rows at every corner, so CI takes longer than
        planned
      - medium
      - The fault is aimed at the power row, which runs at tt only
      - The wall time of the whole CI is in the README
+
+Stability of the VGB driver
+---------------------------
+
+VGB is held by a feedback amplifier with a pfet pull-up, so its stability is
+shown by the vgb_step bench. It draws a 20 uA step from VGB while the
+oscillator runs, and the response is averaged over 2 ns to remove the
+carrier. The loop gain and phase margin themselves are not simulated,
+because the loop closes inside the block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VGB
+     - Dip
+     - Final shift
+     - Overshoot
+     - 90% settling
+   * - tt
+     - 1.152 V
+     - 37.8 mV
+     - 8.3 mV
+     - 0.66%
+     - 3.4 ns
+   * - ss_cold
+     - 1.101 V
+     - 35.0 mV
+     - 9.1 mV
+     - 1.04%
+     - 10.2 ns
+   * - ss_hot
+     - 1.196 V
+     - 59.8 mV
+     - 11.3 mV
+     - 0.48%
+     - 5.9 ns
+   * - ff_hot
+     - 1.218 V
+     - 46.7 mV
+     - 8.8 mV
+     - 0.78%
+     - 3.6 ns
 
 Cases from the second review
 ----------------------------

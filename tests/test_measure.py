@@ -404,3 +404,18 @@ def test_settle_time_refuses_unsettled_or_flat():
         measure.settle_time(t, np.full_like(t, 0.4), 5e-9, (120e-9, 149e-9))
     with pytest.raises(MeasureError):
         measure.settle_time(t, ramp, 130e-9, (120e-9, 149e-9))
+
+
+# BENCH EXIT
+
+def test_run_fails_a_bench_whose_measure_fails(capsys):
+    def broken():
+        raise MeasureError("no crossing")
+
+    with pytest.raises(SystemExit) as stop:
+        measure.run("coverage", broken)
+    assert stop.value.code == 1
+    assert "coverage: measure failed: no crossing" in capsys.readouterr().err
+
+    measure.run("coverage", lambda: print("f_low_ghz = 2.3"))
+    assert capsys.readouterr().out == "f_low_ghz = 2.3\n"

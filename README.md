@@ -39,18 +39,19 @@ named for each row.
 
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
-| Start-up, t90 after EN | 200 ns max | 45.6 ns | ss_hot | 154 ns |
-| Tank amplitude, differential peak | 0.35 V min | 0.581 V | ss_hot | 0.231 V |
-| Envelope ripple | 5% max | 0.12% | ss_hot | 4.9% |
-| Tank amplitude, 8 mismatch samples | 0.35 V min | 0.620 V | tt sample 5 | 0.270 V |
+| Start-up, t90 after EN | 200 ns max | 46.1 ns | ss_hot | 154 ns |
+| Tank amplitude, differential peak | 0.35 V min | 0.570 V | ss_hot | 0.220 V |
+| Envelope ripple | 5% max | 0.08% | ss_cold | 4.9% |
+| Tank amplitude, 8 mismatch samples | 0.35 V min | 0.610 V | tt sample 5 | 0.260 V |
 | Lowest frequency, code 111 at 0.3 V | 2.400 GHz max | 2.326 GHz | ss_cold | 74 MHz |
-| Highest frequency, code 000 at 1.5 V | 2.4835 GHz min | 2.604 GHz | ff_hot | 120 MHz |
-| Phase noise at 1 MHz, estimate | -108 dBc/Hz max | -116.1 dBc/Hz | ff_hot | 8.1 dB |
-| Phase noise stretch, estimate | -114 dBc/Hz max | -116.1 dBc/Hz | ff_hot | 2.1 dB |
-| Power at 1.8 V, 27 C | 2.9 mW max | 2.788 mW | tt | 0.112 mW |
-| Whole circuit at code 011, 0.9 V | 2.400 to 2.4835 GHz | 2.4402 GHz | tt | 40 MHz |
-| Buffer output at the divider, differential peak | 0.2 V min | 0.521 V | ss_hot | 0.321 V |
-| Buffer output, 8 mismatch samples | 0.2 V min | 0.527 V | tt sample 1 | 0.327 V |
+| Highest frequency, code 000 at 1.5 V | 2.4835 GHz min | 2.606 GHz | ff_hot | 122 MHz |
+| Phase noise at 1 MHz, estimate | -108 dBc/Hz max | -116.2 dBc/Hz | ff_hot | 8.2 dB |
+| Phase noise stretch, estimate | -114 dBc/Hz max | -116.2 dBc/Hz | ff_hot | 2.2 dB |
+| Power at 1.8 V, 27 C | 2.9 mW max | 2.756 mW | tt | 0.144 mW |
+| Whole circuit at code 011, 0.9 V | 2.400 to 2.4835 GHz | 2.4401 GHz | tt | 40 MHz |
+| Buffer output at the divider, differential peak | 0.2 V min | 0.515 V | ss_hot | 0.315 V |
+| Buffer output, 8 mismatch samples | 0.2 V min | 0.523 V | tt sample 1 | 0.323 V |
+| Divider load tail V_DS (project row) | 0.2 V min | 0.351 V | ss_cold | 0.151 V |
 
 The band overlap and model agreement rows wait for the Verilog-A model, and
 the band-select rows wait for the logic. They stand in `signoff/pending`
