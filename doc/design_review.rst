@@ -40,7 +40,9 @@ Findings on the plan
      - startup at ss_cold, code 111 at 0.3 V: IREF settles in 6.0 ns, VGB
        45.9 ns, gate node 42.8 ns, supply current 52.8 ns, t90 39.9 ns. At
        ss_hot: 8.0, 51.2, 57.2, 72.0 and t90 46.1 ns. The amplitude reaches
-       90% before the supply current is within 10% of its final value
+       90% before the supply current is within 10% of its final value.
+       The IP's supply current stands in for the tail current, because a
+       device current cannot be probed by name in a sign-off run
    * - DR4
      - A single kick at the EN edge dies before the pair has gain, so the
        symmetric schematic starts from round-off or never
