@@ -1,8 +1,8 @@
 .subckt cavlo_pair TP TN VGB TAIL VSS
 
 * CROSS-COUPLED PAIR
-* 200 um a side gives gm of 8.4 mS at 0.5 mA and ss_hot, so n gm / 2 is 2.4 mS
-* against a tank loss near 1 mS; 400 um gains only 10% gm for 40% more tank C
+* 200 um a side gives 8.2 mS at 0.5 mA and ss_hot, so the pair shows -2.4 mS
+* to a tank loss near 1 mS. Twice the width adds 10% of gm for 40% more tank C.
 * Each side is two 100 um instances, so the layout can place them ABBA
 xm1a TP GP TAIL VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xm1b TP GP TAIL VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
