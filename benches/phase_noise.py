@@ -145,7 +145,9 @@ def main():
     y_passive = 1 / z_total + gm_side * divider / 2
     resonance = cm.tank_resonance(frequency, 1 / y_passive)
     b_total = np.imag(1 / z_total)
-    f0 = float(np.interp(0, -b_total, frequency)) if np.all(np.diff(-b_total) > 0) else resonance.f0
+    if np.any(np.diff(b_total) <= 0) or not b_total[0] < 0 < b_total[-1]:
+        raise cm.MeasureError("tank susceptance does not rise through zero in the sweep")
+    f0 = float(np.interp(0, b_total, frequency))
 
     # NOISE FACTOR
     noise = cm.read_table(RUN / "noise.txt", ["onoise_spectrum"], scale="frequency")
