@@ -10,7 +10,7 @@ SETTLED = (120e-9, 179e-9)
 def frequency(name):
     table = cm.read_table(RUN / f"coverage_{name}.txt", ["v(xdut.tp)", "v(xdut.tn)"])
     t, tp, tn = table["time"], table["v(xdut.tp)"], table["v(xdut.tn)"]
-    cm.check_antiphase(t, tp, tn, *SETTLED, max_ratio=0.5)
+    cm.check_antiphase(t, tp, tn, *SETTLED)
     ripple = cm.ripple_pct(t, tp, tn, *SETTLED)
     if ripple > 5:
         raise cm.MeasureError(f"{name}: envelope ripple {ripple:.2f}% shows no settled oscillation")

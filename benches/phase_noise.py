@@ -107,10 +107,9 @@ def large_signal(code, tune):
     deck("amplitude", control)
     table = cm.read_table(RUN / "amplitude.txt", vectors.split())
     t, tp, tn = table["time"], table["v(xdut.tp)"], table["v(xdut.tn)"]
-    cm.check_antiphase(t, tp, tn, 110e-9, 149e-9, max_ratio=0.5)
-    window = t >= 110e-9
-    power = -np.trapezoid((table["i(vdd)"] * table["v(vdd)"])[window], t[window]) / (t[window][-1] - t[window][0])
-    return cm.amplitude(t, tp, tn, 110e-9, 149e-9), float(power)
+    cm.check_antiphase(t, tp, tn, 110e-9, 149e-9)
+    power = -cm.window_mean(t, table["i(vdd)"] * table["v(vdd)"], 110e-9, 149e-9)
+    return cm.amplitude(t, tp, tn, 110e-9, 149e-9), power
 
 
 def shares(output):

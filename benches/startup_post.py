@@ -16,7 +16,7 @@ def measure(name):
     table = cm.read_table(RUN / f"startup_{name}.txt", VECTORS)
     t = table["time"]
     tp, tn, en = table["v(xdut.tp)"], table["v(xdut.tn)"], table["v(en)"]
-    cm.check_antiphase(t, tp, tn, *SETTLED, max_ratio=0.5)
+    cm.check_antiphase(t, tp, tn, *SETTLED)
     edge = cm.rising_edge(t, en)
 
     # START-UP AND SETTLED ENVELOPE

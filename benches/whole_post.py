@@ -12,8 +12,7 @@ SETTLED = (120e-9, 179e-9)
 
 
 def mean(t, x):
-    window = (t >= SETTLED[0]) & (t <= SETTLED[1])
-    return float(np.trapezoid(x[window], t[window]) / (t[window][-1] - t[window][0]))
+    return cm.window_mean(t, x, *SETTLED)
 
 
 def check_switching(t, out, supply):
@@ -31,8 +30,8 @@ def main():
     t = table["time"]
     tp, tn = table["v(xdut.tp)"], table["v(xdut.tn)"]
     outp, outn = table["v(outp)"], table["v(outn)"]
-    cm.check_antiphase(t, tp, tn, *SETTLED, max_ratio=0.5)
-    cm.check_antiphase(t, outp, outn, *SETTLED, max_ratio=0.5)
+    cm.check_antiphase(t, tp, tn, *SETTLED)
+    cm.check_antiphase(t, outp, outn, *SETTLED)
     for name in ("v(loadp)", "v(loadn)"):
         check_switching(t, table[name], table["v(vddl)"])
 

@@ -4,11 +4,11 @@ from .limits import worst
 from .table import read_table
 from .tank import Resonance, figure_of_merit, leeson, noise_factor, tank_resonance
 from .waveform import (amplitude, check_antiphase, check_phase, envelope, moving_average, ripple_pct,
-                       rising_edge, settle_time, settled_frequency, t90)
+                       rising_edge, settle_time, settled_frequency, t90, window_mean)
 
 __all__ = [
     "MeasureError", "Resonance", "amplitude", "check_antiphase", "check_phase", "envelope",
     "figure_of_merit", "leeson", "moving_average", "noise_factor", "read_table", "ripple_pct", "rising_edge",
     "run", "settle_time", "settled_frequency",
-    "t90", "tank_resonance", "worst",
+    "t90", "tank_resonance", "window_mean", "worst",
 ]

@@ -139,7 +139,7 @@ def t90(t, vp, vn, en, final_window, min_cycles=20, ripple_limit_pct=5.0, fracti
 
 # SIGN AND PHASE
 
-def check_antiphase(t, vp, vn, start=None, stop=None, max_ratio=0.2):
+def check_antiphase(t, vp, vn, start=None, stop=None, max_ratio=0.5):
     t, (vp, vn) = _signals(t, vp, vn)
     window = _window(t, start, stop)
     t, vp, vn = t[window], vp[window], vn[window]
@@ -163,6 +163,14 @@ def check_phase(t, vp, vn, reference, start=None, stop=None, min_correlation=0.5
     if correlation < min_correlation:
         raise MeasureError(f"differential signal correlates {correlation:.3f} with the reference, sign swapped or phase wrong")
     return float(correlation)
+
+
+# WINDOWED MEAN
+
+def window_mean(t, x, start, stop):
+    t, (x,) = _signals(t, x)
+    window = _window(t, start, stop)
+    return float(_mean(t[window], x[window]))
 
 
 # BIAS SETTLING

@@ -419,3 +419,21 @@ def test_run_fails_a_bench_whose_measure_fails(capsys):
 
     measure.run("coverage", lambda: print("f_low_ghz = 2.3"))
     assert capsys.readouterr().out == "f_low_ghz = 2.3\n"
+
+
+# WINDOWED MEAN
+
+def test_window_mean_of_offset_sine():
+    t = time_axis(40e-9)
+    wave = 2.75e-3 + 1e-3 * np.sin(2 * np.pi * FREQUENCY * t)
+    periods = 61 / FREQUENCY
+    assert measure.window_mean(t, wave, 10e-9, 10e-9 + periods) == pytest.approx(2.75e-3, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, wave, 30e-9, 50e-9)
+
+
+def test_antiphase_allows_second_harmonic_common_mode():
+    t = time_axis(20e-9)
+    vp, vn = tank_pair(t)
+    common = 0.3 * AMPLITUDE / 2 * np.cos(4 * np.pi * FREQUENCY * t)
+    assert measure.check_antiphase(t, vp + common, vn + common) == pytest.approx(0.3, rel=0.02)
