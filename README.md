@@ -74,8 +74,8 @@ make test    # installs the Python packages, then runs the measurement tests
 `make signoff` runs the whole sign-off, and `make review` runs the design
 review cases one bench at one corner at a time. CI runs `.ci/run`, which
 calls `make test` and then `signoff run` on each configuration in `signoff/`.
-From a clean clone with an empty HOME, two runs of the whole of `.ci/run`
-took 128 s and 86 s of wall time on 8 cores, with the planted fault included.
+From a clean clone with an empty HOME, three runs of the whole of `.ci/run`
+took 128 s, 86 s and 121 s of wall time on 8 cores, with the planted fault included.
 
 ## Layout of the repository
 
