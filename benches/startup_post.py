@@ -5,12 +5,9 @@ from pathlib import Path
 import numpy as np
 
 import cavlo_measure as cm
+from cavlo_measure.startup import SETTLED, VECTORS, oxide_voltages
 
 RUN = Path(os.environ["SIGNOFF_DIR"])
-VECTORS = ["v(en)", "v(xdut.tp)", "v(xdut.tn)", "v(iref)", "v(xdut.xcore.vgb)", "v(xdut.xcore.gp)",
-           "v(xdut.xcore.tail)", "i(vdd)", "v(vtune)", "v(xdut.xcore.sp2)",
-           "v(xdut.xcore.refgate)", "v(xdut.nb)"]
-SETTLED = (200e-9, 299e-9)
 
 
 def measure(name):
@@ -48,10 +45,8 @@ def measure(name):
         raise cm.MeasureError(f"{name}: a bias settles {slowest:.0f} ns after enable, inside the settled window")
 
     # PEAK OXIDE VOLTAGES
-    vtune = table["v(vtune)"]
-    figures["peak_varactor_vgs_v"] = float(np.max(np.maximum(tp, tn) - vtune))
-    figures["peak_pair_vdg_v"] = float(np.max(tp - table["v(xdut.xcore.gp)"]))
-    figures["peak_bank_switch_v"] = float(np.max(np.abs(table["v(xdut.xcore.sp2)"])))
+    for label, wave in oxide_voltages(table).items():
+        figures[f"peak_{label}"] = float(wave.max())
     return figures
 
 

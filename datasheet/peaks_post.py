@@ -2,7 +2,7 @@ import os
 from pathlib import Path
 
 import cavlo_measure as cm
-from startup_record import SETTLED, VECTORS, oxide_voltages
+from cavlo_measure.startup import SETTLED, VECTORS, oxide_voltages
 
 RUN = Path(os.environ["SIGNOFF_DIR"])
 

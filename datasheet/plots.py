@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 import cavlo_measure as cm
-from startup_record import SETTLED, VECTORS, oxide_voltages
+from cavlo_measure.startup import SETTLED, VECTORS, oxide_voltages
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CODES = [f"{code:03b}" for code in range(8)]

@@ -1,6 +1,6 @@
 import numpy as np
 
-# The start-up bench's vectors, and its settled window
+# The start-up bench's vectors and settled window, which the datasheet's runs share
 VECTORS = ["v(en)", "v(xdut.tp)", "v(xdut.tn)", "v(iref)", "v(xdut.xcore.vgb)", "v(xdut.xcore.gp)",
            "v(xdut.xcore.tail)", "i(vdd)", "v(vtune)", "v(xdut.xcore.sp2)",
            "v(xdut.xcore.refgate)", "v(xdut.nb)"]
