@@ -70,13 +70,20 @@ pushing: setup layout
 	grep -H -e "^exit" -e "^pushing_mhz_v" -e "^kvco_peak_mhz_v" -e "^overlap_worst_pct" $(PUSHING)/*.txt
 
 # DRAWN CORE
+# The core is drawn, then extracted with capacitance only, and its parallel fingers are merged
+# into the netlist that the sign-off simulates. Magic exits 0 after a script error, so each
+# step fails on a missing output instead, and prints the tail of its log.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout
 .PHONY: layout
-# Magic exits 0 after a script error, so the target fails on a missing GDS instead.
 layout:
-	mkdir -p build/layout
-	rm -f build/layout/cavlo_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cavlo_core.tcl < /dev/null
-	test -s build/layout/cavlo_core.gds
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/cavlo_core.gds $(LAYOUT)/cavlo_core_flat.spice $(LAYOUT)/cavlo_core_merged.spice
+	$(MAGIC) layout/cavlo_core.tcl < /dev/null > $(LAYOUT)/draw.log 2>&1 || true
+	test -s $(LAYOUT)/cavlo_core.gds || { tail -n 40 $(LAYOUT)/draw.log; exit 1; }
+	cd $(LAYOUT) && $(MAGIC) ../../layout/extract.tcl < /dev/null > extract.log 2>&1 || true
+	test -s $(LAYOUT)/cavlo_core_flat.spice || { tail -n 40 $(LAYOUT)/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py $(LAYOUT)/cavlo_core_flat.spice ip/cavlo_core.spice $(LAYOUT)/cavlo_core_merged.spice
 
 # The committed plot of the drawn core, made outside CI
 .PHONY: layout_plot
