@@ -56,6 +56,20 @@ review: review_startup review_nokick review_vgb review_single
 	date -u '+%Y-%m-%d %H:%M UTC' > $(REVIEW)/finished.txt
 	head -n 1 $(REVIEW)/*.txt
 
+# RF GROUND OF VTUNE AND THE BITS
+# The driven tank with ideal and 1 kohm control sources at the two corners of the review.
+# The bench keeps one run folder, so each corner's figures are copied from it before the next.
+RF_GROUND := build/rf_ground
+.PHONY: rf_ground
+rf_ground: setup layout
+	mkdir -p $(RF_GROUND)
+	{ date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse --short HEAD; git --no-optional-locks status --short ip layout benches; } > $(RF_GROUND)/started.txt
+	for corner in ff_hot ss_cold; do \
+		signoff sim $(CONFIG) rf_ground --corner $$corner --samples 0 > $(RF_GROUND)/$$corner.txt 2>&1 || echo "exit $$?" >> $(RF_GROUND)/$$corner.txt; \
+		cat build/signoff/cavlo.sim.rf_ground/spec/rf_ground/$$corner/command.log >> $(RF_GROUND)/$$corner.txt 2>&1 || echo "no figures" >> $(RF_GROUND)/$$corner.txt; \
+	done
+	grep -H -e "^exit" -e "^ideal_minus_1k_ff" $(RF_GROUND)/*.txt
+
 # SUPPLY PUSHING, KVCO AND BAND OVERLAP
 # The bench keeps one run folder, so each corner's figures are copied from it before the next corner.
 PUSHING := build/pushing
@@ -135,6 +149,10 @@ datasheet_runs: setup layout
 			signoff sim $(DATASHEET_CONFIG) $$bench --corner $$corner --samples 0 > $$out 2>&1 || echo "exit $$?" >> $$out; \
 			cat build/signoff/datasheet.sim.$$bench/spec/$$bench/$$corner/post.log >> $$out 2>&1 || echo "no figures" >> $$out; \
 		done; \
+	done
+	for corner in tt ss_cold ss_hot ff_hot; do \
+		out=$(DATASHEET)/inputs_$$corner.txt; \
+		signoff sim $(DATASHEET_CONFIG) inputs --corner $$corner --samples 0 > $$out 2>&1 || echo "exit $$?" >> $$out; \
 	done
 
 datasheet: datasheet_runs

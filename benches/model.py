@@ -19,6 +19,7 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 CODES = [f"{code:03b}" for code in range(8)]
 COMPARED = ["000", "011", "111"]
 ENDS = (0.3, 1.5)
+SEARCH_TUNES = (0.4, 1.4)  # the band search's VTUNE and the top of the lock range
 TUNES = np.round(np.arange(0.3, 1.5001, 0.3), 3)
 DRIVE_HZ = 2.44e9
 PAIR_PERIODS = 24
@@ -228,7 +229,8 @@ def tank():
 
 def pair_circuit(tp, tn):
     # The buffer has its own inputs and supply, so the tank sources see the pair
-    # and the tail alone, while the supply current still counts the whole IP.
+    # and the tail alone, while the supply current still counts the whole IP. Its
+    # inputs follow the tank sources, and their capacitance is read apart.
     return [
         f".include {ROOT / 'benches/cavlo_divider_load.spice'}",
         "vdd vdd 0 {vdd}",
@@ -244,8 +246,8 @@ def pair_circuit(tp, tn):
         "xload vddl 0 outp outn loadp loadn cavlo_divider_load",
         tp,
         tn,
-        tp.replace("vtp tp", "vbp bp").replace(" ac 0.5", ""),
-        tn.replace("vtn tn", "vbn bn").replace(" ac 0.5 180", ""),
+        tp.replace("vtp tp", "vbp bp"),
+        tn.replace("vtn tn", "vbn bn"),
     ]
 
 
@@ -258,33 +260,37 @@ def pair_small_signal(bias):
         "let y = (i(vtn) - i(vtp)) / 2",
         "let g = real(y)",
         "let cap = imag(y) / (2 * pi * real(frequency))",
-        "wrdata pair_ac.txt g cap",
+        "let cap_buffer = imag((i(vbn) - i(vbp)) / 2) / (2 * pi * real(frequency))",
+        "wrdata pair_ac.txt g cap cap_buffer",
     ]))
     (i_tp, i_tn, vgb, tail), = printed(output, "tail", 1)
     i_tail = -(i_tp + i_tn)
     if not 0.2e-3 < i_tail < 5e-3:
         raise cm.MeasureError(f"tail current of {1e3 * i_tail:.3f} mA in the pair block")
-    table = cm.read_table(RUN / "pair_ac.txt", ["g", "cap"], scale="frequency")
+    table = cm.read_table(RUN / "pair_ac.txt", ["g", "cap", "cap_buffer"], scale="frequency")
     return i_tail, table
 
 
 def pair_driven(bias, amplitude, frequency, name):
-    # Sine drive from the operating point, and the describing function from the last four periods
+    # Sine drive from the operating point, and the describing functions of the pair and
+    # of the buffer's inputs from the last four periods
     period = 1 / frequency
     periods = PAIR_PERIODS
     circuit = pair_circuit(f"vtp tp 0 dc {bias['tp']} sin({bias['tp']} {amplitude / 2} {frequency})",
                            f"vtn tn 0 dc {bias['tn']} sin({bias['tn']} {-amplitude / 2} {frequency})")
     spice(name, circuit, "\n".join([
-        "save v(tp) v(tn) i(vtp) i(vtn) i(vdd) i(vddb)",
+        "save v(tp) v(tn) i(vtp) i(vtn) i(vdd) i(vddb) i(vbp) i(vbn)",
         f"tran 1p {periods * period} 0 1p",
         "linearize",
-        f"wrdata {name}.txt v(tp) v(tn) i(vtp) i(vtn) i(vdd) i(vddb)",
+        f"wrdata {name}.txt v(tp) v(tn) i(vtp) i(vtn) i(vdd) i(vddb) i(vbp) i(vbn)",
     ]))
-    table = cm.read_table(RUN / f"{name}.txt", ["v(tp)", "v(tn)", "i(vtp)", "i(vtn)", "i(vdd)", "i(vddb)"])
+    table = cm.read_table(RUN / f"{name}.txt",
+                          ["v(tp)", "v(tn)", "i(vtp)", "i(vtn)", "i(vdd)", "i(vddb)", "i(vbp)", "i(vbn)"])
     t = table["time"]
     voltage = table["v(tp)"] - table["v(tn)"]
     current = (table["i(vtn)"] - table["i(vtp)"]) / 2
     admittance, weight = describing_function(t, voltage, current, frequency, periods=4)
+    buffer, _ = describing_function(t, voltage, (table["i(vbn)"] - table["i(vbp)"]) / 2, frequency, periods=4)
     window = t >= t[-1] - 4 * period
     t = t[window]
     swing = np.ptp(voltage[window]) / 2
@@ -292,7 +298,7 @@ def pair_driven(bias, amplitude, frequency, name):
         raise cm.MeasureError(f"{name}: drive of {swing:.4f} V, {amplitude:.4f} V asked")
     drawn = -(table["i(vtp)"] + table["i(vtn)"] + table["i(vdd)"] + table["i(vddb)"])[window]
     supply = np.trapezoid(drawn, t) / (t[-1] - t[0])
-    return admittance, weight, supply
+    return admittance, weight, supply, buffer
 
 
 # FIT
@@ -346,9 +352,13 @@ def fit():
     i_max, a_knee = 1 / slope, offset / slope
     if not (i_max > 0 and a_knee >= 0):
         raise cm.MeasureError(f"pair current law not saturating: {i_max:g} A, knee {a_knee:g} V")
-    c_pair_df = np.array([admittance.imag for admittance, *_ in drives]) / (2 * np.pi * DRIVE_HZ)
+    # The buffer's follower capacitance grows with the swing over its small-signal value,
+    # which the tank .ac already holds, so only the growth joins the pair's term.
+    c_buffer_ss = float(np.interp(DRIVE_HZ, pair_ac["frequency"], pair_ac["cap_buffer"]))
+    c_buffer_swing = np.array([buffer.imag for *_, buffer in drives]) / (2 * np.pi * DRIVE_HZ) - c_buffer_ss
+    c_pair_df = np.array([admittance.imag for admittance, *_ in drives]) / (2 * np.pi * DRIVE_HZ) + c_buffer_swing
     curve, c_slope, c_middle = np.polyfit(swings - PAIR_SWINGS[1], c_pair_df, 2)
-    _, weight, supply = drives[1]
+    _, weight, supply, _ = drives[1]
     ends = [pair_driven(bias, PAIR_SWINGS[1], frequency, f"pair_driven_{frequency * 1e-9:.2f}g")[0]
             / (2j * np.pi * frequency) for frequency in PAIR_FREQUENCIES]
     c_frequency = (ends[1] - ends[0]).real / (PAIR_FREQUENCIES[1] - PAIR_FREQUENCIES[0])
@@ -375,6 +385,7 @@ def fit():
         "fit_pair_ss_ff": 1e15 * c_pair_drive,
         "fit_pair_df_ff": 1e15 * c_middle,
         "fit_bank_swing_ff": 1e15 * c_bank_swing,
+        "fit_buffer_swing_ff": 1e15 * c_buffer_swing[1],
         "fit_rp_011_0v9_ohm": r_p["011", 0.9],
         "fit_tail_ma": 1e3 * i_tail,
         "fit_amplitude_v": amplitude,
@@ -391,7 +402,15 @@ def card(name, parameters):
 
 # MODEL IN NGSPICE
 
-def model_frequencies(parameters, variants):
+def committed_card():
+    # The card that bandsel_sim reads, as make model_cards last wrote it
+    path = ROOT / "model/fit" / f"{CORNER}.mod"
+    if not path.is_file():
+        raise cm.MeasureError(f"no committed card at {path.relative_to(ROOT)}")
+    return {key: float(value) for key, value in re.findall(r"^\+ (\w+)=(\S+)$", path.read_text(), re.MULTILINE)}
+
+
+def model_frequencies(parameters, variants, tunes=ENDS):
     osdi = RUN / "cavlo_vco.osdi"
     result = subprocess.run(["openvaf", str(ROOT / "model/cavlo_vco.va"), "-o", str(osdi)], capture_output=True,
                             text=True)
@@ -402,12 +421,12 @@ def model_frequencies(parameters, variants):
     circuit = [f".include {RUN / f'cavlo_vco_{CORNER}.mod'}", f"vhigh high 0 {VDD}", "vlow low 0 0"]
     for name, changes in variants.items():
         circuit.append(card(f"cavlo_vco_{name}", {**parameters, **changes}))
-    for tune in ENDS:
+    for tune in tunes:
         circuit.append(f"vtune_{label(tune)} tune_{label(tune)} 0 {tune}")
     instances = []
     for model in [CORNER, *variants]:
         for code in CODES:
-            for tune in ENDS:
+            for tune in tunes:
                 bits = " ".join("high" if bit == "1" else "low" for bit in code)
                 name = f"{model}_{code}_{label(tune)}"
                 circuit.append(f"N{name} tune_{label(tune)} {bits} div_{name} freq_{name} amp_{name} idd_{name} 0 "
@@ -428,10 +447,10 @@ def model_frequencies(parameters, variants):
 
 # TRANSISTOR TRANSIENTS
 
-def transient(code, tune, charge, frequency):
+def transient(code, tune, charge, frequency, settle=SETTLE):
     # The enabled operating point settles the bias before t = 0, and one short
     # current pulse across the tank charges it close to its final amplitude.
-    stop = KICK_START + KICK_WIDTH + SETTLE + (CYCLES + 3) / frequency
+    stop = KICK_START + KICK_WIDTH + settle + (CYCLES + 3) / frequency
     name = f"{code}_{label(tune)}"
     pulse = charge / KICK_WIDTH
     circuit = [*whole_circuit(),
@@ -443,12 +462,12 @@ def transient(code, tune, charge, frequency):
     return start(f"transient_{name}", circuit, control), stop
 
 
-def measure_transient(code, tune, stop):
+def measure_transient(code, tune, stop, settle=SETTLE):
     name = f"{code}_{label(tune)}"
     table = cm.read_table(RUN / f"transient_{name}.txt",
                           ["v(xdut.tp)", "v(xdut.tn)", "i(vdd)", f"v({CORE}.vgb)", f"v({CORE}.tail)"])
     t, tp, tn = table["time"], table["v(xdut.tp)"], table["v(xdut.tn)"]
-    window = (KICK_START + KICK_WIDTH + SETTLE, min(stop, t[-1]))
+    window = (KICK_START + KICK_WIDTH + settle, min(stop, t[-1]))
     if not table[f"v({CORE}.vgb)"][0] > 0.5:
         raise cm.MeasureError(f"transient {name}: VGB at {table[f'v({CORE}.vgb)'][0]:.3f} V at t = 0, not enabled")
     if np.diff(t).max() > MAX_STEP * 1.001:
@@ -482,7 +501,13 @@ def main():
     reactance = 2 * np.pi * DRIVE_HZ * parameters["l"]
     TERMS["rs"]["g_loss"] = parameters["g_loss"] + parameters["rs"] / (parameters["rs"] ** 2 + reactance**2)
     variants = {f"no_{term}": changes for term, changes in TERMS.items()} if CORNER == "tt" else {}
-    model = model_frequencies(parameters, variants)
+    committed = committed_card()
+    if committed.keys() != parameters.keys():
+        raise cm.MeasureError(f"the committed card of {CORNER} has other parameters than the model; run make model_cards")
+    variants["committed"] = committed
+    model = model_frequencies(parameters, variants, (*ENDS, *SEARCH_TUNES))
+    card_drift = max(abs(100 * (model["committed", code, tune][0] / model[CORNER, code, tune][0] - 1))
+                     for code in CODES for tune in SEARCH_TUNES)
 
     # Transients, two ngspice runs at a time
     points = [(code, tune) for code in COMPARED for tune in ENDS]
@@ -505,6 +530,7 @@ def main():
                                     [model[CORNER, code, ENDS[1]][0] for code in CODES])
 
     print(f"freq_error_pct = {abs(errors[worst]):.4f}")
+    print(f"card_drift_pct = {card_drift:.5f}")
     print(f"band_overlap_pct = {overlap:.2f}")
     print(f"band_overlap_codes = {pair}")
     for (code, tune), error in errors.items():
@@ -518,7 +544,7 @@ def main():
         print(f"idd_transistor_{name}_ma = {1e3 * supply:.4f}")
         print(f"f_drift_{name}_pct = {drift:.4f}")
     print(f"idd_model_ma = {model[CORNER, '011', 0.3][2]:.4f}")
-    for term in variants:
+    for term in [term for term in variants if term != "committed"]:
         worst_off = max(abs(100 * (1e9 * model[term, code, tune][0] - results[code, tune][0]) / results[code, tune][0])
                         for code, tune in points)
         print(f"freq_error_{term}_pct = {worst_off:.4f}")

@@ -335,3 +335,86 @@ Cases from the second review
        no out_amplitude_v unless each load output reaches its supply to
        within 10% of its swing, and the row load_tail_headroom holds the
        load's tail V_DS at 0.2 V or more at every corner
+
+Third round
+-----------
+
+The third round reran the landed IP from a clean clone and read its run
+folders. Its findings are answered by the runs named below, made on
+2026-12-25 from the working tree that became the commit after 949d0a4.
+DR22, DR23, DR25 and DR26 belong to later work and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - DR20
+     - model_agreement missed at ff_hot (0.2951%) and ss_cold (0.2538%)
+     - high
+     - The residual was split by path (see DR27 and the design failure
+       notes). The circuit got an RF ground on VTUNE and the bits, and the
+       model's pair term took the growth of the buffer's input capacitance
+       with the swing, fitted from the pair block run
+     - ``make model_cards``: freq_error_pct 0.2245 at tt, 0.2202 at
+       ss_cold, 0.2145 at ss_hot and 0.1700 at ff_hot, against 0.25
+   * - DR21
+     - bandsel_sim judges a stale card after any change to the circuit
+     - medium
+     - The model bench prints card_drift_pct against the committed card at
+       every code and VTUNE 0.4 and 1.4 V. Project row card_drift, 0.01% at
+       every corner
+     - ``signoff sim signoff/cavlo.toml model --corner tt`` with the RF
+       ground drawn and the cards of 949d0a4 still committed:
+       card_drift_pct = 0.04842, a fail. The first ``make model_cards``
+       after the pair term changed gave 0.29 to 0.43% against the same
+       cards
+   * - DR22
+     - Band select with a stopped or edge-dropping VCO clock ends on a wrong
+       code with done raised, or hangs
+     - medium
+     - fail output
+     - Not built; the band-select issue that follows this one
+   * - DR23
+     - Off bank switches above their rating at ff_hot, and slow to settle
+       after a code change
+     - high
+     - Mid-rail bias of off slices
+     - Not built; the band-select issue that follows this one
+   * - DR24
+     - CI needs about 110 minutes on a 2-core machine, because the
+       per-finger extraction makes each transient five times slower
+     - high
+     - Magic's extraction with identical parallel fingers merged into one
+       device with m and mult, through the sign-off's extracted key
+     - whole, startup and model at tt and ff_hot on both netlists, recorded
+       in the note on the merged extraction: frequency within 0.002%,
+       amplitude within 0.04%, t90 and power equal, 5.5 to 13.7 times less
+       CPU
+   * - DR25
+     - A halved LP tail misses the amplitude row at ss_hot
+     - high
+     - LP tail sized from LP runs
+     - Not built; the low-power issue
+   * - DR26
+     - An LP card fitted at full bias would be 0.4 to 0.5% off
+     - medium
+     - Pair and swing terms fitted at each mode's tail current
+     - Not built; the low-power issue
+   * - DR27
+     - The frequency depends on the RF impedance of whatever drives VTUNE
+       and the bits: ideal sources against the benches' 1 kohm move the net
+       tank susceptance by -5.4 fF at code 111 and 0.3 V and +4.0 fF at code
+       000 and 1.5 V at ff_hot
+     - high
+     - MIM plates to VSS inside the core: 5.9 pF on VTUNE and 1.26, 0.70 and
+       1.15 pF on B2, B1 and B0, drawn beside the tank and outside the supply
+       spines. The datasheet gives the pins' input capacitance
+     - rf_ground at ff_hot before the plates (frozen netlist of 949d0a4):
+       ideal minus 1 kohm -5.448 fF at code 111 and 0.3 V, +3.865 fF at code
+       000 and 1.5 V. With the plates: -0.042 and +0.131 fF at ff_hot,
+       +0.097 and +0.032 fF at ss_cold, against 0.5 fF

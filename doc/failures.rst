@@ -238,7 +238,7 @@ a difference from its operating-point value.
 
 Model agreement at ss_cold and ff_hot
 -------------------------------------
-The model misses the 0.25% limit of the model agreement row at two corners
+The model missed the 0.25% limit of the model agreement row at two corners
 after three attempts, all with parameters taken from block runs only. Each
 attempt was judged against the same six transients of the whole circuit on
 the extracted core.
@@ -255,14 +255,41 @@ the extracted core.
    block with every slice off: 0.1505% at tt, 0.2538% at ss_cold, 0.1382% at
    ss_hot and 0.2951% at ff_hot (``make model_cards``).
 
-The residual grows with frequency and code. It is positive at code 111 and
-0.3 V at every corner (up to +0.295% at ff_hot) and negative at code 000 and
-1.5 V at ff_hot (-0.229%), so no constant capacitance removes it. The
-buffer's large-signal input capacitance (2.5 to 3.3 fF above its small-signal
-value) and the drawn coupling from the tank to the tail node and to the
-opposite gates (about 33 and 28 fF) are not in the model. Adding the second
-to the pair block made the fitted parallel loss negative, so it was dropped.
-The row stays pending with its best figure.
+The third round of the design review (DR27) traced most of the residual to
+the circuit. The varactors and the bank switches put a 2f common-mode current
+into VTUNE and the bits, so the frequency followed the impedance of whatever
+drove those pins. The model's block runs drive them from ideal sources and
+the benches through 1 kohm. Raising the model's amplitude to the
+transistors' own at ss_cold moved its frequencies by -0.02 to +0.06%, so the
+amplitude error was not the cause. The next attempts were made with the transient figures of
+the earlier ones in view, so they are not blind.
+
+4. MIM plates to VSS on VTUNE and the bits (see the entry below): 0.2156% at
+   tt, 0.3147% at ss_cold, 0.1585% at ss_hot and 0.1062% at ff_hot. ff_hot
+   closed, but the model now ran high at code 000 at every corner, by up to
+   +0.31% at ss_cold, and close to the transistors at code 111. A driven run
+   of the buffer with its divider load at ss_cold showed its input
+   capacitance 2.2 to 3.2 fF above the small-signal value at 0.6 to 1.4 V of
+   swing, which the model did not hold.
+5. The buffer's inputs on the pair block's tank sources, so that its
+   capacitance and conductance both joined the pair's terms: 0.2389% at tt,
+   0.2455% at ss_cold, 0.2435% at ss_hot and 0.1735% at ff_hot. Every corner
+   met, but with as little as 0.005% to spare, and the model's amplitude fell
+   to 12 to 16% below the transistors', because the follower's negative input
+   conductance shrinks with the swing and bent the fitted current law.
+6. The buffer on its own sources again, with only the growth of its input
+   capacitance over its small-signal value added to the pair's capacitance
+   parabola (2.7 fF at ff_hot to 3.7 fF at ss_cold at 1 V of swing): 0.2245%
+   at tt, 0.2202% at ss_cold, 0.2145% at ss_hot and 0.1700% at ff_hot
+   (``make model_cards``). The worst point is now code 111 at 1.5 V at tt,
+   with the model low.
+
+The sixth attempt is kept. Every point now runs low by 0.04 to 0.22%, the
+most at code 111, so about 1.5 to 2 fF of the buffer term overshoots there.
+The margin is 0.026% at tt. The transients' window starts 16 ns after the
+kick, while VGB and the gate bias take about 20 ns to return at ff_hot, so
+their frequency still drifts by about 1e-4 across the window, which is small
+against the margin.
 
 Model sweep short of the operating point
 ----------------------------------------
@@ -274,3 +301,31 @@ volt per GHz, is still up to 2.7 mV off. The sweep deck now sets reltol to
 1e-7 and agrees with the bench at every point. The band-select bench runs a
 fresh operating point for each setting and gives the same frequencies with
 either tolerance.
+
+Frequency set by the drivers of VTUNE and the bits
+--------------------------------------------------
+With VTUNE, B2 to B0 and EN driven from ideal sources instead of the
+benches' 1 kohm, the whole circuit at ff_hot ran 0.35% higher at code 111
+and 0.3 V and 0.35% lower at code 000 and 1.5 V, and its amplitude rose by
+up to 6%. The varactors' charge has a 2f component that adds at VTUNE, the
+switch gates see the same through their channel, and 1 kohm is no ground
+for it. Free-running transients at ff_hot with ideal capacitors on the pins
+sized the fix (``signoff sim`` of a scratch deck, merged netlist of commit
+949d0a4). Against ideal sources, 2 pF on VTUNE left 1.4 MHz at code 111 and
+0.3 V and 1.1 MHz at code 000 and 1.5 V, 6 pF left 1.0 and 0.7 MHz, and 6
+pF with 2, 1 and 0.5 pF on B2, B1 and B0 left 0.06 and 0.32 MHz. A capacitor
+on EN changed nothing. The core now holds 5.9 pF on VTUNE in two outer
+columns of plates and 1.26, 0.70 and 1.15 pF on B2, B1 and B0 in the columns
+beside the bank, which makes the core 162 x 131 um. The driven-tank bench
+rf_ground gives ideal minus 1 kohm of -0.042 and +0.131 fF at ff_hot and
++0.097 and +0.032 fF at ss_cold, against -5.448 and +3.865 fF at ff_hot
+before the plates.
+
+Decoupling plates too close
+---------------------------
+The first drawing of the new plates failed the MIM rules: bottom plates
+0.8 um apart where 1.2 um is needed, via stacks within 0.44 um of a bottom
+plate, and an m4 tie to VSS within 0.4 um of a top plate. The plates were
+moved apart, the feeds of the top plates were set 1.2 um clear of every
+bottom plate, and the ties were shortened. DRC and LVS of the core then
+passed.

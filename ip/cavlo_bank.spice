@@ -37,4 +37,12 @@ xd2b sn2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 xu2a SP2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xu2b sn2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* RF GROUND ON THE BITS
+* A switch's gate carries the tank's 2f common mode, so each bit gets a plate to VSS
+* on both sides of the core, sized by the room in the column beside its slice.
+* 1.26 pF on B2 is five times its switch's gate, and B1 (0.70 pF) and B0 (1.15 pF) hold larger ratios to their smaller switches.
+xcd2 B2 VSS sky130_fd_pr__cap_mim_m3_1 w=13.8 l=22.4 m=2
+xcd1 B1 VSS sky130_fd_pr__cap_mim_m3_1 w=13.8 l=12.4 m=2
+xcd0 B0 VSS sky130_fd_pr__cap_mim_m3_1 w=13.8 l=20.4 m=2
+
 .ends cavlo_bank

@@ -153,13 +153,14 @@ proc tap {kind x1 x2 y {vias {}}} {
     if {$x2 - 0.1 - $start >= 0.17} {rect mcon $start [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]}
 }
 
-# MIM by the centre of its plate. The kit puts the bottom plate's via3 strip on
-# the east side; west mirrors the cell.
-proc mim {name size x y {strip east}} {
+# MIM by the centre of its plate, square unless a height is given. The kit puts
+# the bottom plate's via3 strip on the east side; west mirrors the cell.
+proc mim {name size x y {strip east} {height ""}} {
+    if {$height eq ""} {set height $size}
     if {$strip eq "east"} {
-        place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x + 0.73}] $y w $size l $size
+        place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x + 0.73}] $y w $size l $height
     } else {
-        place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x - 0.73}] $y w $size l $size
+        place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x - 0.73}] $y w $size l $height
         select cell $name
         sideways
         select clear
@@ -244,7 +245,7 @@ h m2 $busGN 42.2 49.0
 # VARACTORS
 mos xvn sky130_fd_pr__nfet_01v8 4 0.5 12 [expr {-$T}] 20.0 one
 mos xvp sky130_fd_pr__nfet_01v8 4 0.5 12 $T 20.0 one
-h m2 20.0 $M(xvn,x1) $M(xvp,x2) 0.36
+h m2 20.0 -80.8 80.8 0.36
 tap p -39.0 39.0 17.0
 h m1 17.0 -59.0 59.0 0.4
 foreach dev {xvn xvp} {
@@ -330,6 +331,43 @@ foreach side {-1 1} {
     rect m4 [expr {$xs + 0.75 * $side}] [expr {$yj - 0.75}] [expr {$xs - 0.75 * $side}] [expr {$yj + 0.75}]
     via 4 $xs $yj
     h m5 $yj [expr {$xs + 0.8 * $side}] [expr {-$side * $T}] 1.6
+}
+
+# RF GROUND
+# VTUNE's plates stand in a column outside each supply spine, with their strips
+# facing the core, and the bits' plates in the column between the tank plates and
+# the VSS spine, with their strips facing out. Each top plate is reached from a
+# via stack on the far side of its column, 1.2 um clear of every bottom plate.
+proc feed {x y} {
+    stack $x $y 2 4
+    rect m3 [expr {$x - 0.16}] [expr {$y - 0.4}] [expr {$x + 0.16}] [expr {$y + 0.4}]
+}
+
+foreach side {-1 1} {
+    set inner [expr {$side > 0 ? "east" : "west"}]
+    set outer [expr {$side > 0 ? "west" : "east"}]
+    set tag [expr {$side > 0 ? "p" : "n"}]
+
+    # bits: plates of 13.8 um, each spanning its own gate line
+    foreach {bit y1 y2} {2 15.6 38.0 1 39.6 52.0 0 53.6 74.0} {
+        set yc [expr {($y1 + $y2) / 2}]
+        set yb [dict get {2 30.15 1 43.77 0 55.66} $bit]
+        mim xcd$bit$tag 13.8 [expr {$side * 48.9}] $yc $inner [expr {$y2 - $y1}]
+        rect m3 [expr {$side * 57.2}] [expr {$yc - 1.0}] [expr {$side * 58.65}] [expr {$yc + 1.0}]
+        h m2 $yb [expr {$side * 10.5}] [expr {$side * 40.4}]
+        feed [expr {$side * 40.4}] $yb
+        rect m4 [expr {$side * 40.24}] [expr {$yb - 0.3}] [expr {$side * 42.6}] [expr {$yb + 0.3}]
+    }
+
+    # VTUNE: three plates of 16 x 30 um
+    foreach yc {-30.5 1.1 32.7} n {1 2 3} {
+        mim xct$n$tag 16 [expr {$side * 71.2}] $yc $outer 30
+        h m4 $yc [expr {$side * 58.35}] [expr {$side * 62.5}] 1.0
+        via 3 [expr {$side * 58.5}] $yc
+        rect m4 [expr {$side * 78.4}] [expr {$yc - 2.0}] [expr {$side * 81.1}] [expr {$yc + 2.0}]
+    }
+    feed [expr {$side * 80.8}] 20.0
+    v m4 [expr {$side * 80.8}] -32.5 34.7 0.6
 }
 
 # TRUNKS
@@ -553,7 +591,7 @@ foreach side {-1 1} {
 
 # SUPPLY SPINES
 foreach side {-1 1} {
-    v m3 [expr {$side * 58.5}] -46.0 53.0
+    v m3 [expr {$side * 58.5}] -46.0 74.0
     v m3 [expr {$side * 60.0}] -54.4 64.3
     foreach y {-23.0 -10.75 -4.0 17.0} {stack [expr {$side * 58.5}] $y 1 3}
     via 1 [expr {$side * 58.5}] -33.7

@@ -40,7 +40,8 @@ module cavlo_vco(vtune, b2, b1, b0, div, freq, amp, idd, vss);
     // CROSS-COUPLED PAIR
     // The fundamental of the pair's differential current approaches
     // current_ratio * i_tail as the swing grows past a_knee. Its describing-function
-    // capacitance is a parabola in the swing about a_pair, and a line in frequency about f_pair.
+    // capacitance, with the growth of the buffer's input capacitance over the swing, is a
+    // parabola in the swing about a_pair, and a line in frequency about f_pair.
     parameter real c_pair = 168e-15 from [0:inf);
     parameter real c_pair_slope = -4e-15; // F/V
     parameter real c_pair_curve = 8e-15; // F/V^2
