@@ -46,6 +46,8 @@ def read(path):
                 devices.append((nodes, model, values))
             else:
                 others.append(" ".join([words[0], *nodes, model, *(f"{k}={v}" for k, v in values.items())]))
+        elif not words[0].startswith("."):
+            raise SystemExit(f"{path}: cannot read '{line[:80]}'")
     return devices, others, capacitors
 
 

@@ -109,12 +109,14 @@ module cavlo_vco(vtune, b2, b1, b0, div, freq, amp, idd, vss);
             // VARACTOR OVER THE SWING
             // The gates sit at the tank's DC level, VDD, and each swings by a/2.
             // The fundamental of the charge weights C(v) with sin^2 over one cycle.
+            // Points at theta and 2 pi - theta have the same cos and sin^2, so the
+            // first half of the cycle is summed with twice the weight.
             if (swing_average) begin
                 c_var = 0;
-                for (k = 0; k < `SWING_POINTS; k = k + 1) begin
+                for (k = 0; k < `SWING_POINTS / 2; k = k + 1) begin
                     theta = 2 * `M_PI * (k + 0.5) / `SWING_POINTS;
                     overdrive = vdd + 0.5 * a * cos(theta) - (1 + var_body) * v_tune;
-                    c_var = c_var + 2.0 / `SWING_POINTS * pow(sin(theta), 2)
+                    c_var = c_var + 4.0 / `SWING_POINTS * pow(sin(theta), 2)
                             * (c_var_min + step(overdrive, c_var_step1, v_var1, v_var_width1)
                                + step(overdrive, c_var_step2, v_var2, v_var_width2));
                 end
