@@ -10,9 +10,15 @@ switched MIM bank and inversion-mode varactors. A cascoded NMOS mirror sets
 the 1 mA tail from a 20 uA reference, and a differential source follower
 drives the first stage of the synthesizer's divider.
 
-The core (pair, dividers, varactors, bank and tail) is drawn in Magic. The
-buffer and the inductor are schematic netlists, and the inductor is a lumped
-model outside the drawn core.
+MIM plates from VTUNE and from each band bit to VSS hold those pins at RF
+ground inside the core. The varactors and the bank switches inject a 2f
+common-mode current into the pins, and without the plates the frequency
+followed the impedance of whatever drove them. VTUNE has 5.9 pF, and B2, B1
+and B0 have 1.26, 0.70 and 1.15 pF.
+
+The core (pair, dividers, varactors, bank, tail and the RF ground plates) is
+drawn in Magic. The buffer and the inductor are schematic netlists, and the
+inductor is a lumped model outside the drawn core.
 
 Ports
 -----
@@ -44,16 +50,29 @@ Ports
    * - VTUNE
      - input
      - 0.3 to 1.5 V
-     - Loop-filter voltage. A higher VTUNE gives a higher frequency.
+     - Loop-filter voltage. A higher VTUNE gives a higher frequency. Input
+       capacitance 5.58 to 7.46 pF.
    * - B2 B1 B0
      - input
      - 0 or VDD
      - Band code, B2 is the MSB. A higher code adds capacitance and lowers
-       the frequency. The bank draws no static current.
+       the frequency. The bank draws no static current. Input capacitance
+       1.35 to 1.66 pF on B2, 0.76 to 0.93 pF on B1 and 1.14 to 1.42 pF on
+       B0.
    * - OUTP OUTN
      - output
      -
      - Source-follower outputs to the divider input pair
+
+The input capacitances are the range over the four corners of the inputs
+runs of the datasheet configuration (see Plots), taken at 1 MHz at the enabled
+operating point on the extracted core. VTUNE's is the 5.9 pF plate plus the
+varactors seen from their source and drain, read at 0.3 and 1.5 V on code
+011. It is 6.27 to 6.72 pF at tt, 5.58 to 6.04 pF at ss_cold and 7.01 to
+7.46 pF at ss_hot and ff_hot, so the spread over the corners comes mostly
+from the MIM corner. A bit's is its plate plus the gates of its bank switch
+and of that switch's pull-ups and dummies, read with the bit high on code 111
+at 0.9 V.
 
 Operating conditions
 --------------------
@@ -107,13 +126,18 @@ Use
 - EN is taken high with IREF flowing. The tank reaches 90% of its settled
   amplitude within the specification's 200 ns of the EN edge at every corner
   (see Start-up).
-- The band code and VTUNE set the frequency. The tank .ac finds 2.44 GHz on
-  a middle code, 011 at tt, 100 at ss_cold and 010 at ss_hot and ff_hot (see
-  Phase noise for the VTUNE of each).
+- The band code and VTUNE set the frequency. In the phase-noise bench of the
+  CI run of commit 326475e, on the extracted core, the tank .ac finds
+  2.44 GHz on a middle code, 011 at tt, 100 at ss_cold and 010 at ss_hot and
+  ff_hot (see Phase noise for the VTUNE of each).
 - The varactor gates sit on the tank nodes, whose DC level is VDD, so each
   varactor is biased by VDD minus VTUNE. A step on VDD therefore moves the
   frequency much as a step of VTUNE in the opposite direction does (see
   Kvco and supply pushing).
+- VTUNE and B2 to B0 are held at RF ground inside the core, so the frequency
+  hardly depends on the impedance of their drivers. The loop filter sees
+  VTUNE's input capacitance in parallel with its own, about 6.3 to 6.7 pF at
+  tt and 5.6 to 7.5 pF over the four corners (see Ports).
 
 The synthesizer picks the band code with a band-select search. VTUNE is held
 at 0.4 V during the search, and a binary search over the three bits picks the
@@ -128,16 +152,16 @@ Results
 
 The table gives every row of the specification at each corner. Unless the
 Source column says otherwise, each figure is from the CI run of commit
-f6227d6 (``signoff run signoff/cavlo.toml``), in which every transistor row
-simulates the core as extracted from its layout, with wiring capacitance and
-no wire resistance, and the buffer and the inductor as schematic netlists.
-The sign-off table of that run labels these rows as met on the schematic,
-but the cavlo_core netlist in the run's cell files is the one extracted by
-Magic. Blank cells belong to rows that the specification sets at tt alone.
-Mismatch rows give the range over 8 fixed-seed samples at tt. The circuit
-and layout are those of commit 34805a5, whose CI run printed the same
-figures for every transistor row. The plots in this note are made from that
-earlier run (see Plots).
+326475e (``signoff run signoff/cavlo.toml``). Every transistor row of that run
+simulates the core as Magic extracted it from its layout, with wiring
+capacitance and no wire resistance, and with each group of identical parallel
+fingers merged into one device (see the note on the merged extraction). The
+buffer and the inductor are schematic netlists. The sign-off table labels
+these rows as met on the schematic, but the cavlo_core netlist in the run's
+cell files is the merged extraction. Blank cells belong to rows that the
+specification sets at tt alone. Mismatch rows give the range over 8
+fixed-seed samples at tt. The plots in this note are made from the same run
+(see Plots).
 
 .. list-table::
    :header-rows: 1
@@ -152,123 +176,130 @@ earlier run (see Plots).
      - Source
    * - Start-up, t90 after EN (ns)
      - 200 max
-     - 79.339
-     - 94.244
+     - 79.333
+     - 94.24
      - 101.6
-     - 66.946
+     - 66.938
      - CI, extracted core
    * - Tank amplitude, differential peak (V)
      - 0.35 min
-     - 0.71322
-     - 0.77878
-     - 0.59664
-     - 0.62119
+     - 0.75491
+     - 0.81783
+     - 0.63231
+     - 0.65738
      - CI, extracted core
    * - Envelope ripple after settling (%)
      - 5 max
-     - 0.1456
-     - 0.093905
-     - 0.086814
-     - 0.048495
+     - 0.14236
+     - 0.080725
+     - 0.081276
+     - 0.047064
      - CI, extracted core
    * - Tank amplitude under mismatch (V)
      - 0.35 min
-     - 0.67269 to 0.75755
+     - 0.73655 to 0.7868
      -
      -
      -
      - CI, extracted core
    * - VGB overshoot after a 20 uA load step (%)
      - 10 max
-     - 0.87
+     - 0.88
      - 0.35
-     - 0.09
-     - 0.07
+     - 0.08
+     - 0.05
      - CI, extracted core
    * - Lowest frequency, code 111 at 0.3 V (GHz)
      - 2.400 max
-     - 2.24001
-     - 2.33427
-     - 2.14142
-     - 2.14773
+     - 2.24404
+     - 2.33541
+     - 2.14502
+     - 2.15497
      - CI, extracted core
    * - Highest frequency, code 000 at 1.5 V (GHz)
      - 2.4835 min
-     - 2.71802
-     - 2.80922
-     - 2.61943
-     - 2.61786
+     - 2.71103
+     - 2.80618
+     - 2.61617
+     - 2.60796
      - CI, extracted core
    * - Phase noise at 1 MHz from 2.44 GHz, Leeson estimate (dBc/Hz)
      - -108 max, stretch -114 max
-     - -117.99
-     - -118.15
-     - -117.21
-     - -117.18
+     - -118.08
+     - -118.26
+     - -117.29
+     - -117.32
      - CI, extracted core, estimate
    * - Power at 1.8 V, 27 C (mW)
      - 2.9 max
-     - 2.473
+     - 2.474
      -
      -
      -
      - CI, extracted core
    * - Power under mismatch (mW)
      - 2.9 max
-     - 2.3494 to 2.6194
+     - 2.4234 to 2.5463
      -
      -
      -
      - CI, extracted core
    * - Whole circuit at code 011 and 0.9 V (GHz)
      - 2.400 to 2.4835
-     - 2.4555
+     - 2.45202
      -
      -
      -
      - CI, extracted core
    * - Buffer output at the divider, differential peak (V)
      - 0.2 min
-     - 0.5315
-     - 0.5242
-     - 0.4682
-     - 0.5059
+     - 0.5387
+     - 0.5181
+     - 0.4712
+     - 0.5337
      - CI, extracted core
    * - Buffer output under mismatch (V)
      - 0.2 min
-     - 0.4925 to 0.5688
+     - 0.5297 to 0.5698
      -
      -
      -
      - CI, extracted core
    * - Divider load tail V_DS (V)
      - 0.2 min
-     - 0.3976
-     - 0.329
-     - 0.3478
-     - 0.4567
+     - 0.3988
+     - 0.3279
+     - 0.3483
+     - 0.462
      - CI, extracted core
    * - Core alone with the inductor, tank amplitude (V)
      - 0.35 min
-     - 0.67776
-     - 0.72917
-     - 0.5595
-     - 0.6055
+     - 0.72001
+     - 0.7779
+     - 0.59548
+     - 0.63037
      - CI, ``signoff/cavlo_core.toml``, extracted core
    * - Band overlap, share of a band step (%)
      - 20 min
-     - 125.68
-     - 164.94
-     - 103.91
-     - 68.39
+     - 127.14
+     - 166.48
+     - 105.01
+     - 69.44
      - CI, model fitted on the extracted core
    * - Model frequency against transistors (%)
      - 0.25 max
-     - 0.1505
-     - 0.2538 (missed)
-     - 0.1382
-     - 0.2951 (missed)
+     - 0.2245
+     - 0.2202
+     - 0.2145
+     - 0.1700
      - CI, model and extracted core
+   * - Committed model card against the run's fit (%)
+     - 0.01 max
+     - 0
+     - 0
+     - 0
+     - 0
+     - CI, model
    * - Band-select bench, channels missed
      - 0 max
      - 0
@@ -313,22 +344,23 @@ earlier run (see Plots).
      - CI, routed block
    * - Core area, bounding box (um2)
      - none (stretch)
-     - 15814.7
+     - 21199.54
      -
      -
      -
-     - drawn layout
+     - CI, drawn layout
 
-The divider load tail and the power under mismatch are the project's own
-rows. The divider load's tail must stay saturated for the buffer to switch
-it, and mismatch of the tail mirror and the buffer bias moves the supply
-current.
+The divider load tail, the power under mismatch and the model card row are
+the project's own rows. The divider load's tail must stay saturated for the
+buffer to switch it, and mismatch of the tail mirror and the buffer bias
+moves the supply current. The committed card of each corner, which the
+band-select bench uses, must give the frequency of the run's own fit within
+0.01% at every code at VTUNE 0.4 and 1.4 V.
 
-The model agreement row is missed at ss_cold and ff_hot, and it stays open
-with these figures after three attempts (see Model). The band-select rows
-are set at tt alone, because the logic has no process corner, but the
-bench's search runs against the model card of every corner. The flow times
-its own slow and fast corners.
+The model agreement row is met at every corner, with 0.026% of margin at tt
+(see Model). The band-select rows are set at tt alone, because the logic has
+no process corner, but the bench's search runs against the model card of
+every corner. The flow times its own slow and fast corners.
 
 Tuning
 ------
@@ -338,16 +370,16 @@ Tuning
 The curves are the zero-phase frequency of the tank admittance, from an .ac
 run at the enabled operating point for every code at VTUNE from 0.3 to
 1.5 V in 0.1 V steps. They are from the tuning runs of the datasheet
-configuration (see Plots) on 2026-12-25, at commit 8048763, whose circuit and
-layout are those of commit 34805a5, on the extracted core. The crosses are
-the settled transients of the coverage bench in the CI run, and the plus
-sign is the whole circuit at tt.
+configuration (see Plots), started at 08:56 UTC on 2026-12-25 on commit
+326475e, on the extracted core with merged fingers. The crosses are the
+settled transients of the coverage bench in the CI run of commit 326475e, and
+the plus sign is the whole circuit at tt in the same run.
 
 Note that these are small-signal curves at the DC bias point. In oscillation
 the swing averages the varactor's C-V curve, and the transients run higher.
-At tt the whole circuit runs at 2.4555 GHz at code 011 and 0.9 V, where the
-tank .ac gives 2.39642 GHz, and the coverage bench gives 2.24001 GHz at code
-111 and 0.3 V against 2.21110 GHz from the tank. The table below is meant for
+At tt the whole circuit runs at 2.45202 GHz at code 011 and 0.9 V, where the
+tank .ac gives 2.39585 GHz, and the coverage bench gives 2.24404 GHz at code
+111 and 0.3 V against 2.21111 GHz from the tank. The table below is meant for
 the band-select search, which holds VTUNE at 0.4 V, and for the 0.4 to 1.4 V
 lock window. It gives the tank .ac frequency at both ends of that window.
 The search rule itself is checked against the model, whose frequencies
@@ -362,57 +394,59 @@ include the swing (see Band select).
      - ss_hot (GHz)
      - ff_hot (GHz)
    * - 000
-     - 2.51463 to 2.67404
-     - 2.57964 to 2.75397
-     - 2.43349 to 2.57422
-     - 2.45206 to 2.56344
+     - 2.51354 to 2.67273
+     - 2.57856 to 2.75266
+     - 2.43245 to 2.57300
+     - 2.45096 to 2.56218
    * - 001
-     - 2.46831 to 2.61864
-     - 2.53873 to 2.70446
-     - 2.38409 to 2.51607
-     - 2.40042 to 2.50468
+     - 2.46735 to 2.61750
+     - 2.53778 to 2.70331
+     - 2.38318 to 2.51501
+     - 2.39946 to 2.50359
    * - 010
-     - 2.41688 to 2.55760
-     - 2.49117 to 2.64731
-     - 2.33120 to 2.45427
-     - 2.34550 to 2.44258
+     - 2.41622 to 2.55682
+     - 2.49051 to 2.64652
+     - 2.33058 to 2.45355
+     - 2.34485 to 2.44184
    * - 011
-     - 2.37570 to 2.50904
-     - 2.45433 to 2.60330
-     - 2.28768 to 2.40374
-     - 2.30020 to 2.39162
+     - 2.37514 to 2.50838
+     - 2.45376 to 2.60263
+     - 2.28716 to 2.40313
+     - 2.29965 to 2.39100
    * - 100
-     - 2.32282 to 2.44713
-     - 2.40287 to 2.54228
-     - 2.23549 to 2.34354
-     - 2.24647 to 2.33149
+     - 2.32250 to 2.44675
+     - 2.40255 to 2.54190
+     - 2.23519 to 2.34319
+     - 2.24615 to 2.33113
    * - 101
-     - 2.28607 to 2.40434
-     - 2.36963 to 2.50309
-     - 2.19688 to 2.29925
-     - 2.20643 to 2.28688
+     - 2.28582 to 2.40404
+     - 2.36938 to 2.50279
+     - 2.19665 to 2.29898
+     - 2.20618 to 2.28660
    * - 110
-     - 2.24506 to 2.35686
-     - 2.33087 to 2.45763
-     - 2.15529 to 2.25179
-     - 2.16356 to 2.23932
+     - 2.24502 to 2.35681
+     - 2.33083 to 2.45758
+     - 2.15525 to 2.25174
+     - 2.16352 to 2.23927
    * - 111
-     - 2.21186 to 2.31860
-     - 2.30054 to 2.42221
-     - 2.12065 to 2.21244
-     - 2.12775 to 2.19973
+     - 2.21187 to 2.31861
+     - 2.30055 to 2.42223
+     - 2.12066 to 2.21245
+     - 2.12776 to 2.19974
 
 The band edges at 0.3 and 1.5 V, the band steps and the overlap of adjacent
 bands from the same tank .ac are tabulated in the note on supply pushing,
-Kvco and band overlap. They agree with the 0.3 and 1.5 V points of the
-tuning runs to within 10 kHz.
+Kvco and band overlap. That note was made before the RF ground plates and
+was not rerun for commit 326475e. At ff_hot, the 0.3 and 1.5 V points of the
+tuning runs above differ from its band edges by 1.1 MHz at most.
 
 Kvco and supply pushing
 -----------------------
 
 The figures below are from ``make pushing`` on commit b57b29c, whose circuit
-is that of commit 34805a5, on the extracted core. Like the tuning curves, they
-are small-signal values from the tank .ac. Pushing is taken at the 2.44 GHz
+is that of commit 34805a5, on the extracted core before the RF ground plates.
+They were not rerun for commit 326475e. Like the tuning curves, they are
+small-signal values from the tank .ac. Pushing is taken at the 2.44 GHz
 setting with the IP's supply, EN and the bank drives stepped 50 mV either side
 of the corner's VDD. Kvco is taken on code 011 at every corner, as the central
 difference over +/-50 mV of its tuning curve. The method is given in the note
@@ -474,11 +508,13 @@ supply's noise and ripple must be budgeted with this table. The Leeson
 estimate below holds neither the supply's noise nor that of VTUNE.
 
 The Kvco above is small-signal. In oscillation the swing spreads the
-varactor's C-V step over about 1 V of VTUNE, and the model gives a peak of
-about half the small-signal value, 189 MHz/V at 1.05 V for code 011 at tt,
-211 at ss_cold, 174 at ss_hot and 172 MHz/V at ff_hot. The loop's gain
-should be set from the large-signal figures, which are tabulated for every
-code and corner in the note on the model sweep.
+varactor's C-V step over about 1 V of VTUNE. The note on the model sweep,
+which ran the model cards of commit f6227d6, gives a peak of about half the
+small-signal value, 189 MHz/V at 1.05 V for code 011 at tt, 211 at ss_cold,
+174 at ss_hot and 172 MHz/V at ff_hot. The cards have been refitted since
+(see Model), and the sweep was not rerun with them. The loop's gain should
+be set from the large-signal figures, which that note tabulates for every
+code and corner.
 
 Phase noise
 -----------
@@ -495,8 +531,8 @@ noise to the part from R_p alone. Q_L and R_p come from the tank admittance
 with the pair's transconductance taken out, and the pair's gm for this comes
 from a block run of cavlo_pair at the same bias. The amplitude A is the
 differential peak of a 150 ns transient at the same setting, and T is the
-corner's temperature. The figures are those of the CI run of commit f6227d6 on
-the extracted core.
+corner's temperature. The figures are those of the CI run of commit 326475e
+on the extracted core, with the pair's gm from the cavlo_pair schematic.
 
 .. list-table::
    :header-rows: 1
@@ -513,48 +549,48 @@ the extracted core.
      - FoM (dB)
      - Core share of the noise (%)
    * - tt
-     - 011, 1.077
-     - 2.4392
+     - 011, 1.078
+     - 2.4393
      - 6.763
-     - 10.595
-     - 1024.5
-     - 0.9787
-     - -117.99
-     - 2.4666
-     - 181.81
+     - 10.594
+     - 1024.4
+     - 0.9886
+     - -118.08
+     - 2.4657
+     - 181.90
      - 83.54
    * - ss_cold
-     - 100, 0.807
-     - 2.4395
-     - 6.487
-     - 9.374
-     - 906.4
-     - 0.9529
-     - -118.15
-     - 2.1360
-     - 182.59
+     - 100, 0.808
+     - 2.4394
+     - 6.484
+     - 9.371
+     - 906.0
+     - 0.9656
+     - -118.26
+     - 2.1363
+     - 182.71
      - 84.85
    * - ss_hot
-     - 010, 1.169
-     - 2.4411
-     - 6.006
-     - 9.889
-     - 956.4
-     - 0.9540
-     - -117.21
-     - 2.2098
-     - 181.52
+     - 010, 1.174
+     - 2.4410
+     - 6.004
+     - 9.887
+     - 956.2
+     - 0.9633
+     - -117.29
+     - 2.2091
+     - 181.60
      - 82.25
    * - ff_hot
-     - 010, 1.391
+     - 010, 1.393
      - 2.4402
-     - 7.067
-     - 11.628
-     - 1125.4
-     - 0.9509
-     - -117.18
-     - 2.7522
-     - 180.53
+     - 7.065
+     - 11.626
+     - 1125.1
+     - 0.9662
+     - -117.32
+     - 2.7511
+     - 180.67
      - 82.54
 
 The power and the figure of merit are those of the phase-noise bench's own
@@ -594,51 +630,56 @@ the EN edge at which its 2 ns average enters 10% of its step for good.
      - Pair gate (ns)
      - Supply current (ns)
    * - tt
-     - 79.339
-     - 74.433
-     - 11.221
-     - 15.081
-     - 40.341
-     - 85.841
-     - 86.291
-     - 101.5
+     - 79.333
+     - 74.44
+     - 11.231
+     - 15.071
+     - 40.331
+     - 86.101
+     - 86.271
+     - 101.23
    * - ss_cold
-     - 94.244
-     - 91.116
+     - 94.24
+     - 90.768
      - 4.992
-     - 25.912
-     - 59.262
-     - 103.3
-     - 97.482
-     - 111.99
+     - 25.902
+     - 59.252
+     - 103.46
+     - 97.472
+     - 111.15
    * - ss_hot
      - 101.6
-     - 94.236
+     - 94.243
      - 7.4416
-     - 22.672
-     - 51.362
-     - 111.15
-     - 109.29
-     - 129.16
+     - 22.652
+     - 51.352
+     - 111.41
+     - 109.26
+     - 126.79
    * - ff_hot
-     - 66.946
-     - 64.145
-     - 11.971
+     - 66.938
+     - 64.151
+     - 11.981
      - 11.451
-     - 31.261
-     - 82.561
-     - 81.121
-     - 108.61
+     - 31.251
+     - 82.691
+     - 81.051
+     - 104.98
 
-The settling times are those of the run at code 111 and 0.3 V, the slower
-setting at every corner. All figures are from the CI run of commit f6227d6
-on the extracted core. The bias settles in the order IREF, mirror gate, NB,
-then VGB and the pair gates together, and the amplitude reaches 90% before
-the supply current has settled. The bench fails if any bias settles inside
-the window from 200 to 299 ns that amplitude and ripple read. The peaks
-bench of the datasheet configuration (see Peak device voltages) runs the
-same start-up at code 000 and 0.3 V and at code 111 and 1.5 V, and its t90
-runs from 64.783 ns (ff_hot, code 000) to 100.22 ns (ss_hot, code 111).
+The settling times are those of the run at code 111 and 0.3 V. Its t90 and
+the settling of VGB and the pair gate are the longer of the two runs at
+every corner, and IREF, the mirror gate and NB settle at the same times in
+both. Only the supply current of the run at code 000 and 1.5 V settles
+later, by 2.28 ns at tt and 0.45 ns at ff_hot. All figures are from the CI
+run of commit 326475e on the extracted core. The bias settles in the order
+IREF, mirror gate, NB, then VGB and the pair gates together, except that the
+mirror gate enters its band 0.53 ns before IREF at ff_hot. The amplitude
+reaches 90% before the supply current has settled. The bench fails if any
+bias settles inside the window from 200 to 299 ns that amplitude and ripple
+read. The peaks bench of the datasheet configuration (see Peak device
+voltages) runs the same start-up at code 000 and 0.3 V and at code 111 and
+1.5 V, and its t90 runs from 64.782 ns (ff_hot, code 000) to 99.773 ns
+(ss_hot, code 111).
 
 .. image:: cavlo_startup.png
 
@@ -657,7 +698,7 @@ divider input pair, and reads a window from 160 to 219 ns. The specification
 sets the power at 1.8 V, 27 C and the typical process. Power is the mean of
 VDD times its current over the window, and the current column is that power
 divided by the corner's VDD. The figures are from the CI run of commit
-f6227d6 on the extracted core.
+326475e on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -672,47 +713,47 @@ f6227d6 on the extracted core.
      - IP current, power over VDD (mA)
      - Divider load power (mW)
    * - tt
-     - 2.45550
-     - 0.9518
-     - 0.5315
-     - 1.1133
-     - 0.3976
-     - 2.4730
+     - 2.45202
+     - 0.9744
+     - 0.5387
+     - 1.1181
+     - 0.3988
+     - 2.4740
      - 1.374
-     - 0.7241
+     - 0.7242
    * - ss_cold
-     - 2.58187
-     - 1.0541
-     - 0.5242
+     - 2.57352
+     - 1.0553
+     - 0.5181
      - 0.9135
-     - 0.3290
-     - 2.1385
+     - 0.3279
+     - 2.1378
      - 1.320
-     - 0.6314
+     - 0.6312
    * - ss_hot
-     - 2.37552
-     - 0.8488
-     - 0.4682
-     - 0.9222
-     - 0.3478
-     - 2.2096
+     - 2.37088
+     - 0.8628
+     - 0.4712
+     - 0.9251
+     - 0.3483
+     - 2.2104
      - 1.364
-     - 0.4862
+     - 0.4863
    * - ff_hot
-     - 2.34606
-     - 0.8211
-     - 0.5059
-     - 1.3359
-     - 0.4567
-     - 2.7523
+     - 2.34796
+     - 0.8648
+     - 0.5337
+     - 1.3413
+     - 0.4620
+     - 2.7520
      - 1.390
-     - 0.7973
+     - 0.7981
 
 The IP's power covers the core, the buffer and the bias branch. The design
 splits it into a 1.0 mA tail, two 0.125 mA followers and the reference,
 replica and bias branches. Over the window the supply current drifts by
--0.432% at tt, 0.212% at ss_cold, -0.426% at ss_hot and -0.123% at ff_hot,
-inside the bench's 1% bound. Outside the specification's corners, the
+-0.287% at tt, less than 0.001% at ss_cold, -0.400% at ss_hot and -0.227% at
+ff_hot, inside the bench's 1% bound. Outside the specification's corners, the
 frequency at code 011 and 0.9 V moves with the MIM corner, which the note on
 crossing corners tabulates.
 
@@ -730,12 +771,12 @@ review, finding DR10). Three peaks are taken from start-up transients:
 
 Each is given over the whole 300 ns record, start-up overshoot included, and
 over the settled window from 200 to 299 ns alone. The rows marked CI are the
-start-up bench of the CI run of commit f6227d6 at code 111 and 0.3 V and at
+start-up bench of the CI run of commit 326475e at code 111 and 0.3 V and at
 code 000 and 1.5 V. That bench prints the record peaks, and the datasheet
 script prints the settled peaks from the same waveforms. The rows marked
 datasheet are the peaks bench of the datasheet configuration at the other two
-ends of the code and VTUNE range, run on 2026-12-25 at commit 8048763 with the
-circuit of commit 34805a5. All are on the extracted core.
+ends of the code and VTUNE range, started at 08:56 UTC on 2026-12-25 on
+commit 326475e. All are on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -751,162 +792,163 @@ circuit of commit 34805a5. All are on the extracted core.
      - Run
    * - tt
      - 111, 0.3 V
-     - 1.9306
-     - 1.8403
+     - 1.9512
+     - 1.8552
      - 1.8219
-     - 1.3830
-     - 0.07017
-     - 0.0504
+     - 1.4224
+     - 0.044992
+     - 0.0315
      - CI
    * - tt
      - 000, 1.5 V
-     - 1.0164
-     - 0.8457
-     - 2.3854
-     - 1.8363
-     - 2.407
-     - 2.1847
+     - 1.0918
+     - 0.8883
+     - 2.3864
+     - 1.8372
+     - 2.3874
+     - 2.1771
      - CI
    * - tt
      - 000, 0.3 V
-     - 2.2173
-     - 2.0328
-     - 2.1457
-     - 1.6923
-     - 2.3106
-     - 2.1359
+     - 2.2416
+     - 2.0442
+     - 2.2094
+     - 1.7248
+     - 2.3514
+     - 2.1579
      - datasheet
    * - tt
      - 111, 1.5 V
-     - 0.7464
-     - 0.65975
+     - 0.77498
+     - 0.67567
      - 1.8224
-     - 1.4612
-     - 0.077979
-     - 0.054524
+     - 1.4777
+     - 0.064866
+     - 0.044677
      - datasheet
    * - ss_cold
      - 111, 0.3 V
-     - 1.8544
-     - 1.6930
-     - 1.6453
-     - 1.2511
-     - 0.076643
-     - 0.0474
+     - 1.8795
+     - 1.7068
+     - 1.6452
+     - 1.2873
+     - 0.051833
+     - 0.0305
      - CI
    * - ss_cold
      - 000, 1.5 V
-     - 1.0151
-     - 0.7556
-     - 2.4036
-     - 1.7203
-     - 2.3353
-     - 2.0125
+     - 1.0927
+     - 0.7705
+     - 2.3944
+     - 1.7215
+     - 2.3125
+     - 2.0118
      - CI
    * - ss_cold
      - 000, 0.3 V
-     - 2.1494
-     - 1.8738
-     - 2.1625
-     - 1.5465
-     - 2.227
-     - 1.9522
+     - 2.1909
+     - 1.883
+     - 2.206
+     - 1.5717
+     - 2.2397
+     - 1.9666
      - datasheet
    * - ss_cold
      - 111, 1.5 V
-     - 0.72882
-     - 0.5436
-     - 1.7588
-     - 1.3478
-     - 0.082689
-     - 0.049568
+     - 0.74833
+     - 0.54681
+     - 1.7843
+     - 1.362
+     - 0.069215
+     - 0.040852
      - datasheet
    * - ss_hot
      - 111, 0.3 V
-     - 1.6923
-     - 1.6031
+     - 1.7143
+     - 1.6174
      - 1.6391
-     - 1.0773
-     - 0.067792
-     - 0.0451
+     - 1.1110
+     - 0.046419
+     - 0.0299
      - CI
    * - ss_hot
      - 000, 1.5 V
-     - 0.87256
-     - 0.6633
-     - 2.2037
-     - 1.5594
-     - 2.2453
-     - 2.0064
+     - 0.9303
+     - 0.6829
+     - 2.2114
+     - 1.5629
+     - 2.2345
+     - 2.0057
      - CI
    * - ss_hot
      - 000, 0.3 V
-     - 2.0248
-     - 1.8115
-     - 1.9633
-     - 1.4207
-     - 2.1449
-     - 1.9521
+     - 2.0478
+     - 1.8214
+     - 2.0197
+     - 1.4465
+     - 2.1728
+     - 1.9685
      - datasheet
    * - ss_hot
      - 111, 1.5 V
-     - 0.52952
-     - 0.42947
+     - 0.54306
+     - 0.43658
      - 1.6391
-     - 1.139
-     - 0.076163
-     - 0.049213
+     - 1.1542
+     - 0.064505
+     - 0.041119
      - datasheet
    * - ff_hot
      - 111, 0.3 V
-     - 2.0915
-     - 1.9740
+     - 2.1113
+     - 1.9862
      - 1.9923
-     - 1.4975
-     - 0.082313
-     - 0.0507
+     - 1.5330
+     - 0.054248
+     - 0.0313
      - CI
    * - ff_hot
      - 000, 1.5 V
-     - 1.1454
-     - 0.9446
-     - 2.574
-     - 1.9252
-     - 2.5659
-     - 2.3444
+     - 1.2182
+     - 0.9926
+     - 2.5848
+     - 1.9283
+     - 2.5492
+     - 2.3322
      - CI
    * - ff_hot
      - 000, 0.3 V
-     - 2.3978
-     - 2.1737
-     - 2.4038
-     - 1.8195
-     - 2.4973
-     - 2.3085
+     - 2.4285
+     - 2.1885
+     - 2.4816
+     - 1.8585
+     - 2.5549
+     - 2.3375
      - datasheet
    * - ff_hot
      - 111, 1.5 V
-     - 0.85958
-     - 0.75836
+     - 0.89239
+     - 0.77976
      - 1.9927
-     - 1.5453
-     - 0.094356
-     - 0.057802
+     - 1.5603
+     - 0.081479
+     - 0.048687
      - datasheet
 
 We read the table as follows:
 
 - Code 000 at 0.3 V, which the start-up bench does not run, is the worst
-  setting for the varactor. It puts the larger swing of code 000 (1.0957 V
-  against 0.71322 V for code 111 at tt) on top of the lowest VTUNE, and the
-  settled V_GS exceeds 1.98 V on every cycle at tt (2.0328 V) and at ff_hot
-  (2.1737 V). Code 111 at 0.3 V, which finding DR10 cites, stays below the
-  rating once settled.
+  setting for the varactor. It puts the larger swing of code 000 (1.1304 V
+  against 0.75491 V for code 111 at tt) on top of the lowest VTUNE, and the
+  settled V_GS exceeds 1.98 V on every cycle at tt (2.0442 V) and at ff_hot
+  (2.1885 V). Code 111 at 0.3 V, which finding DR10 cites, stays below the
+  rating once settled at tt, ss_cold and ss_hot. At ff_hot it reaches
+  1.9862 V, 6 mV above the rating.
 - At code 000 the off bank switch exceeds 1.98 V on every settled cycle, at
-  every corner at 1.5 V and at tt and ff_hot at 0.3 V. It reaches 2.3444 V
-  at ff_hot and 1.5 V.
+  every corner at 1.5 V and at tt and ff_hot at 0.3 V. It reaches 2.3375 V
+  at ff_hot and 0.3 V.
 - The pair's V_DG exceeds 1.98 V only during start-up, before the settled
-  window. Settled, its largest value is 1.9252 V, at ff_hot, code 000 and
+  window. Settled, its largest value is 1.9283 V, at ff_hot, code 000 and
   1.5 V.
 
 Oxide reliability is not judged here, and no row of the specification
@@ -968,27 +1010,37 @@ series resistance,
 lowered by the harmonic shift of the pair's current. C is the bank's
 capacitance for the code, the pair's describing-function capacitance at the
 swing, and the varactor's C-V curve averaged over one cycle of the swing.
+The pair's term also holds the growth of the buffer's input capacitance with
+the swing. Fitted on the buffer schematic in the CI run of commit 326475e,
+it is 2.7 fF at ff_hot to 3.7 fF at ss_cold at 1 V of swing.
 The amplitude follows from the tail current and the loaded R_p, through the
 pair's fundamental current, which saturates with the swing. R_p holds the
 inductor's series loss at the frequency and a parallel loss for each bank
 slice. Frequency and amplitude are solved together in four rounds.
 
-Every parameter comes from block runs at the same corner, simulated on the
-extracted core. The inductor is read from an .ac run of its block, the
-varactor from a C-V sweep about VDD, and the bank's capacitance and loss for
-each code from .ac runs of the enabled tank at every code and VTUNE. The
-bank's off slices are driven at the pair's swing, and the pair block is
-driven at three amplitudes and two frequencies. The fit never sees a
-transient of the whole oscillator. Two fits of the same circuit (the CI run
-and the committed cards) agree to a relative 1e-5 in every parameter, which
-is below the printed figures. The model bench then compares the model with
-transistor transients of the whole circuit at codes 000, 011 and 111 at 0.3
-and 1.5 V. The model's frequency is 0.1382 to
-0.2951% high at the worst point of each corner, and misses the 0.25% limit
-at ss_cold and ff_hot (see Results). Over the same points the model's
-amplitude is 6.4% below to 4.0% above the transistors', and its supply
-current, one value for each corner, is 0.8 to 5.4% above theirs. The note on
-the model sweep gives the frequency and Kvco of every code against VTUNE.
+Every parameter comes from runs at the same corner. The inductor is read
+from an .ac run of its block and the varactor from a C-V sweep of its
+schematic about VDD. The bank's capacitance and loss for each code come from
+.ac runs of the enabled whole circuit, with the extracted core, at every code
+and VTUNE. The bank's off slices are driven at the pair's swing on the bank
+schematic, and the pair block (the pair, tail and buffer schematics) is
+driven at three amplitudes and two frequencies, which also gives the
+buffer's term. The fit never sees a transient of the whole oscillator. In the
+CI run of commit 326475e, each corner's fresh fit equals the committed card
+in model/fit/ in every parameter to the nine printed digits, and the bench's
+card_drift_pct is 0 at every corner.
+
+The model bench then compares the model with transistor transients of the
+whole circuit, on the extracted core, at codes 000, 011 and 111 at 0.3 and
+1.5 V. In the same run the model's frequency is 0.04 to 0.22% below the
+transistors' at every point. The worst point of each corner is 0.2245% at
+tt, 0.2202% at ss_cold, 0.2145% at ss_hot and 0.1700% at ff_hot, inside the
+0.25% limit, and lies at code 111 and 1.5 V except at ff_hot (code 011 and
+0.3 V). Over the same points the model's amplitude is 7.5% below to 1.2%
+above the transistors', and its supply current, one value for each corner,
+is 1.0 to 5.3% above theirs. The note on the model sweep gives the frequency
+and Kvco of every code against VTUNE for the cards of commit f6227d6, before
+the present fit, and was not rerun.
 
 Band select
 -----------
@@ -1041,12 +1093,13 @@ count one edge high cannot pick a band that starts above the channel. Note
 that a carrier that does not run gives a count of zero, and the search then
 ends on code 000 with done raised. The logic does not flag this case.
 
-The bandsel_sim bench of the CI run checks the rule in ngspice. The logic
-runs under Icarus Verilog through d_cosim around the model, and searches
-every channel from 2.402 to 2.480 GHz in 2 MHz steps with each corner's
-card. A channel fails unless the model puts it inside the picked band with
-VTUNE from 0.4 to 1.4 V. No channel fails. The bands picked and the smallest
-distances of a channel from the ends of its band are:
+The bandsel_sim bench of the CI run of commit 326475e checks the rule in
+ngspice. The logic runs under Icarus Verilog through d_cosim around the
+model, and searches every channel from 2.402 to 2.480 GHz in 2 MHz steps
+with each corner's card. A channel fails unless the model puts it inside the
+picked band with VTUNE from 0.4 to 1.4 V. No channel fails. The bands picked
+and the smallest distances of a channel from the ends of its band, both from
+the model frequencies that the bench prints for each card, are:
 
 .. list-table::
    :header-rows: 1
@@ -1057,20 +1110,20 @@ distances of a channel from the ends of its band are:
      - Below f(1.4 V) (MHz)
    * - tt
      - 100, 011, 010
-     - 1.5
-     - 60.6
+     - 0.5
+     - 60.3
    * - ss_cold
      - 110, 101, 100
-     - 0.9
-     - 87.3
+     - 0.8
+     - 88.4
    * - ss_hot
-     - 010, 001
-     - 2.5
-     - 64.1
+     - 010, 001, 000
+     - 0.6
+     - 65.8
    * - ff_hot
      - 010, 001
-     - 1.9
-     - 31.3
+     - 1.7
+     - 31.7
 
 The small distance above f(0.4 V) is the rule at work, because the search
 picks the band whose bottom lies just under the channel. The loop then
@@ -1092,19 +1145,22 @@ Not yet run
 
 - A periodic noise analysis of the phase noise, which ngspice cannot run,
   and any figure for oxide reliability.
-- The model agreement row at ss_cold and ff_hot, which stays open after
-  three attempts (see Model).
+- Supply pushing, small-signal Kvco, the model sweep and the crossing
+  corners on the circuit with the RF ground plates. Their notes hold runs of
+  earlier commits (see Kvco and supply pushing).
 
 Layout
 ------
 
 .. image:: cavlo_core_layout.png
 
-The drawn core measures 121.0 x 130.7 um, a bounding box of 15814.7 um2, in
-the CI run of commit f6227d6 (``signoff run signoff/cavlo_core.toml``), with
-DRC, LVS and extraction passed. The inductor is placed outside the core, and
-TP and TN leave on top metal towards it. The plot is made by
-``make layout_plot``.
+The drawn core measures 162.2 x 130.7 um, a bounding box of 21199.54 um2,
+in the CI run of commit 326475e. DRC, LVS and extraction of the core
+(``signoff run signoff/cavlo_core.toml``) passed in the same run. The six
+plates of VTUNE stand in a column of three outside each supply spine, and
+the plates of B2 to B0 in a column on each side of the bank. The inductor is
+placed outside the core, and TP and TN leave on top metal towards it. The
+plot is made by ``make layout_plot``.
 
 Plots
 -----
@@ -1116,18 +1172,26 @@ datasheet's own runs, and prints the settled peak voltages of the start-up
 runs. It fails if a Leeson curve does not pass through the estimate that the
 run printed at 1 MHz.
 
-The datasheet's own runs are two benches of ``datasheet/datasheet.toml``,
+The datasheet's own runs are three benches of ``datasheet/datasheet.toml``,
 which includes the sign-off configuration and is kept out of ``signoff/``.
-The tuning bench is the tank .ac of every code, and the peaks bench is the
-start-up transient at code 000 and 0.3 V and at code 111 and 1.5 V. Each
-runs one corner at a time, and its output, with the figures of its
-``post.log``, is kept as ``build/datasheet/BENCH_CORNER.txt``::
+The tuning bench is the tank .ac of every code, the peaks bench is the
+start-up transient at code 000 and 0.3 V and at code 111 and 1.5 V, and the
+inputs bench is the input capacitance of VTUNE and the bits. Each runs one
+corner at a time, and its output, with the figures of its ``post.log`` where
+it has one, is kept as ``build/datasheet/BENCH_CORNER.txt``::
 
     signoff sim datasheet/datasheet.toml tuning --corner CORNER --samples 0
     signoff sim datasheet/datasheet.toml peaks --corner CORNER --samples 0
+    signoff sim datasheet/datasheet.toml inputs --corner CORNER --samples 0
 
-The plots in this note were then made from the CI run of commit 34805a5
-with::
+``make datasheet_runs`` runs all three at the four corners. The runs in this
+note were started at 08:56 UTC on 2026-12-25 on commit 326475e, with
+``make -o layout datasheet_runs`` so that the core was not drawn again. The
+only local change under ``ip/``, ``benches/``, ``signoff/``, ``layout/`` and
+``datasheet/`` was an added error check in ``layout/merge_fingers.py``. The
+merged netlist of the core that they simulated holds the same devices and
+capacitances as that of the CI run. Every run ended with figures. The plots
+in this note were then made from the CI run of commit 326475e with::
 
     python3 datasheet/plots.py --run CI/build/signoff/cavlo/spec --tuning build/datasheet --out doc
 

@@ -116,7 +116,9 @@ Findings on the plan
        1.98 V on every cycle (2.34 V at ff_hot). The datasheet's peaks
        bench at code 000 and 0.3 V, which the start-up bench does not run,
        gives a settled varactor V_GS of 2.03 V at tt and 2.17 V at ff_hot.
-       Oxide reliability is not judged here
+       With the RF ground of VTUNE in place (CI run of 326475e), the
+       settled varactor V_GS at code 111 and 0.3 V also reaches 1.9862 V at
+       ff_hot, 6 mV above the rating. Oxide reliability is not judged here
    * - DR11
      - The buffer's output common mode of 0.75 to 0.85 V starves a
        DC-coupled divider input pair at ss_cold
