@@ -155,12 +155,18 @@ def main():
         unknown_outputs = icarus("reset_tb", "unknown_outputs") + netlist_reset()
 
         # BAND SEARCH AGAINST THE MODEL
-        corners = tomllib.loads((ROOT / "signoff/cavlo.limits.toml").read_text())["corner"]
-        run(["openvaf", str(ROOT / "model/cavlo_vco.va"), "-o", "cavlo_vco.osdi"], "openvaf.log")
-        run(["iverilog", "-g2012", "-o", "cosim.vvp", str(ROOT / "tests/bandsel/cosim_top.sv"), str(ROOT / LOGIC)],
-            "cosim_compile.log")
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            failures += sum(pool.map(lambda corner: check_corner(corner["name"], corner["vdd"]), corners))
+        # Logic that fails its own search testbench already fails the row, so the model
+        # searches, which take nearly all of the bench's CPU, run only on logic that passes.
+        if failures:
+            print(f"bandsel_sim: model searches not run, the search testbench has {failures} failures",
+                  file=sys.stderr)
+        else:
+            corners = tomllib.loads((ROOT / "signoff/cavlo.limits.toml").read_text())["corner"]
+            run(["openvaf", str(ROOT / "model/cavlo_vco.va"), "-o", "cavlo_vco.osdi"], "openvaf.log")
+            run(["iverilog", "-g2012", "-o", "cosim.vvp", str(ROOT / "tests/bandsel/cosim_top.sv"), str(ROOT / LOGIC)],
+                "cosim_compile.log")
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                failures += sum(pool.map(lambda corner: check_corner(corner["name"], corner["vdd"]), corners))
     except BenchError as error:
         sys.exit(f"bandsel_sim: {error}")
 
