@@ -44,7 +44,10 @@ from `signoff run signoff/cavlo_core.toml` in the same run. The model rows
 come from the Verilog-A model fitted in that run, the band-select rows from
 its RTL simulation and routed block. The phase noise is a Leeson estimate
 from .noise at the operating point and a transient amplitude, not a
-periodic noise analysis. The worst corner is named for each row.
+periodic noise analysis. The worst corner is named for each row. The CI run
+of commit caec9ab, which sums the model's swing average over half a cycle
+and skips the band-select model searches on logic that fails its own
+testbench, printed the same figure for every row of both configurations.
 
 | Row | Limit | Worst figure | Corner | Margin | Source |
 |---|---|---|---|---|---|
@@ -127,28 +130,35 @@ make main    # installs the Python packages, then runs the whole circuit at typi
 make test    # installs the Python packages, then runs the measurement tests
 ```
 
-`make layout` draws the core into `build/layout/cavlo_core.gds`, and the
-main, sign-off and review targets draw it first. `make signoff` runs the
-whole sign-off. `make -j4 review` runs the design review cases one bench at
-one corner at a time, `make -j5 crossings` runs the crossing corners, and
-`make pushing` runs the supply pushing and Kvco bench at every corner.
-`make model_cards` fits the model at every corner and writes the cards in
-model/fit/ that the band-select bench reads, `make model_sweep` tabulates f
-and Kvco against VTUNE from those cards, `make datasheet` remakes the
-datasheet's own runs and plots, and `make bandsel` runs the two band-select
-benches alone. None of these is part of CI. The band-select bench reads
-the committed cards, not those that the model bench fits in the same run,
-so `make model_cards` must be run again after any change to the circuit or
-the layout. CI runs `.ci/run`, which
-calls `make test` and then `signoff run` on each configuration in `signoff/`.
-From a clean clone of commit f6227d6 with an empty HOME, the whole of
-`.ci/run` took 1636 s of wall time on 8 cores, with the four planted faults
-included. It ended with `SIGNOFF OPEN` for `signoff/cavlo.toml`, whose only
-open row is the model agreement row on the pending list, and `SIGNOFF PASS`
-for `signoff/cavlo_core.toml`. Most of the time goes to the transistor
-benches on the extracted core (1017 s for the rows of `signoff/cavlo.toml`
-and 420 s for its three faults), whose 474 separate pair and tail fingers
-make each transient about five times slower than on the schematic.
+`make layout` draws the core into `build/layout/cavlo_core.gds`, extracts it
+with Magic and merges its parallel fingers into
+`build/layout/cavlo_core_merged.spice`, the netlist that the sign-off
+simulates. The main, sign-off and review targets run it first. `make
+signoff` runs the whole sign-off. `make -j4 review` runs the design review
+cases one bench at one corner at a time, `make -j5 crossings` runs the
+crossing corners, `make pushing` runs the supply pushing and Kvco bench at
+every corner, and `make rf_ground` drives the whole tank with ideal and
+1 kohm control sources at ff_hot and ss_cold. `make model_cards` fits the
+model at every corner and writes the cards in model/fit/ that the
+band-select bench reads, `make model_sweep` tabulates f and Kvco against
+VTUNE from those cards, `make datasheet` remakes the datasheet's own runs and
+plots, and `make bandsel` runs the two band-select benches alone. None of
+these is part of CI. The band-select bench reads the committed cards, so
+`make model_cards` must be run again after any change to the circuit or the
+layout, and the project row card_drift fails until it is. CI runs `.ci/run`,
+which calls `make test` and then `signoff run` on each configuration in
+`signoff/`, and prints its wall time and CPU minutes.
+From a clean clone of commit caec9ab with an empty HOME, the whole of
+`.ci/run` took 810 s of wall time and 64.0 CPU minutes on 8 cores, with the
+four planted faults included, and ended with `SIGNOFF PASS` for both
+configurations. The pending list is empty. The machine's own CPU counter
+agreed with the printed figure within 0.3 minutes. Two earlier runs of
+nearly the same code printed 74.0 (326475e) and 81.1 CPU minutes (1f9a126),
+the second with nothing else running, so the figure moves by several
+minutes from run to run on this machine. The band-select bench with its
+model searches takes about 11 CPU minutes, the model bench about 2.5 a
+corner, and the tt runs of the whole and start-up benches with their
+mismatch samples about 13 together.
 
 ## Layout of the repository
 
