@@ -118,7 +118,7 @@ Every figure agrees within its measurement (frequency 0.01%, amplitude
 0.5%, t90 2 ns, power 0.2%). The largest differences are 0.002% in frequency
 and 0.04% in amplitude.
 
-.. list-table:: CPU seconds of one run (user and system)
+.. list-table:: CPU seconds of one run (user and system), and its start
    :header-rows: 1
 
    * - Bench
@@ -126,36 +126,43 @@ and 0.04% in amplitude.
      - Per finger
      - Merged
      - Ratio
+     - Started (UTC), per finger and merged
    * - whole, nominal and 8 samples
      - tt
      - 4672
      - 342
      - 13.7
+     - 07:26, 07:29
    * - whole
      - ff_hot
      - 322
      - 44
      - 7.4
+     - 07:58, 07:34
    * - startup, nominal and 8 samples
      - tt
      - 5700
      - 471
      - 12.1
+     - 07:26, 07:30
    * - startup
      - ff_hot
      - 426
      - 59
      - 7.2
+     - 08:01, 07:37
    * - model
      - tt
      - 784
      - 142
      - 5.5
+     - 08:00, 07:30
    * - model
      - ff_hot
      - 932
      - 145
      - 6.4
+     - 07:49, 07:36
 
 The model bench gains least, because its block runs never used the core. The
 first per-finger model run at tt did not finish within the bench's 20 minutes
