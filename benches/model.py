@@ -63,13 +63,12 @@ def whole_circuit():
     ]
 
 
-def write_deck(name, circuit, control, models=True):
-    return cm.write_deck(RUN / f"{name}.sp", f"Cavlo model fit, {name}", [HEADER, NETLIST] if models else [], circuit,
-                         control)
+def write_deck(name, circuit, control, models=True, title="Cavlo model fit"):
+    return cm.write_deck(RUN / f"{name}.sp", f"{title}, {name}", [HEADER, NETLIST] if models else [], circuit, control)
 
 
-def start(name, circuit, control, models=True):
-    path = write_deck(name, circuit, control, models)
+def start(name, circuit, control, models=True, title="Cavlo model fit"):
+    path = write_deck(name, circuit, control, models, title)
     return name, subprocess.Popen(["ngspice", "-b", str(path)], cwd=RUN, stdout=subprocess.PIPE,
                                   stderr=subprocess.STDOUT, text=True)
 
@@ -206,14 +205,14 @@ def bank_swing():
 
 # TANK, PAIR ENABLED
 
-def tank():
+def tank(keys=None):
+    keys = keys or [(code, tune) for code in CODES for tune in TUNES]
     lines = [settings("011", 0.9), "op",
              f'echo "bias $&v(xdut.tp) $&v(xdut.tn) $&v({CORE}.vgb) $&v({CORE}.tail) $&i(vdd)"']
-    for code in CODES:
-        for tune in TUNES:
-            lines += [settings(code, tune), "ac lin 401 1.8g 3.3g",
-                      "let y = 1/(v(xdut.tp)-v(xdut.tn))", "let b = imag(y)", "let g = real(y)",
-                      f"wrdata tank_{code}_{tune:.1f}.txt b g"]
+    for code, tune in keys:
+        lines += [settings(code, tune), "ac lin 401 1.8g 3.3g",
+                  "let y = 1/(v(xdut.tp)-v(xdut.tn))", "let b = imag(y)", "let g = real(y)",
+                  f"wrdata tank_{code}_{tune:.1f}.txt b g"]
     output = spice("tank", [*whole_circuit(), "iac xdut.tn xdut.tp dc 0 ac 1"], "\n".join(lines))
     (tp, tn, vgb, tail, supply), = printed(output, "bias", 1)
 
@@ -221,7 +220,7 @@ def tank():
     if not (vgb > 0.5 and 0.1 < tail < 0.9):
         raise cm.MeasureError(f"pair not biased in the enabled operating point: VGB {vgb:.3f} V, tail {tail:.3f} V")
     bias = {"tp": tp, "tn": tn, "vgb": vgb, "tail": tail, "supply": -supply}
-    points = {(code, tune): susceptance_zero(f"tank_{code}_{tune:.1f}") for code in CODES for tune in TUNES}
+    points = {(code, tune): susceptance_zero(f"tank_{code}_{tune:.1f}") for code, tune in keys}
     return bias, points
 
 

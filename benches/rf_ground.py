@@ -1,10 +1,8 @@
-import subprocess
-
 import numpy as np
 
 import cavlo_measure as cm
 import model
-from model import CORE, HEADER, KICK_START, KICK_WIDTH, MAX_STEP, NETLIST, RUN, label, settings, whole_circuit
+from model import CORE, KICK_START, KICK_WIDTH, MAX_STEP, RUN, label, settings, whole_circuit
 
 POINTS = [("111", 0.3), ("000", 1.5)]
 KICK_AMPLITUDE = 0.65  # V, differential peak, and the envelope finds its own within 10 ns
@@ -31,13 +29,7 @@ RESISTORS = ["rtune", "ren", "rb2", "rb1", "rb0"]
 SOURCES = {"1k": [], "ideal": RESISTORS, "vtune_1k": RESISTORS[1:]}
 
 
-# NGSPICE
-
-def start(name, circuit, control):
-    path = cm.write_deck(RUN / f"{name}.sp", f"Cavlo RF ground, {name}", [HEADER, NETLIST], circuit, control)
-    return name, subprocess.Popen(["ngspice", "-b", str(path)], cwd=RUN, stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT, text=True)
-
+# FOURIER SUMS
 
 def fourier(t, x, frequency, periods):
     # Uniform samples over whole periods that end with the record
@@ -56,7 +48,7 @@ def common_mode(t, tp, tn, frequency, periods):
 
 def kicks():
     l, rs = model.inductor()
-    _, resonances = model.tank()
+    _, resonances = model.tank(POINTS)
     kicked = {}
     for point in POINTS:
         frequency = resonances[point][0]
@@ -111,7 +103,7 @@ def drive(point, source, free):
         f"tran {DRIVE_STEP} {stop} 0 {DRIVE_STEP}",
         f"wrdata {name}.txt {vectors}",
     ])
-    return start(name, circuit, control)
+    return model.start(name, circuit, control, title="Cavlo RF ground")
 
 
 def measure_drive(point, source, free):
