@@ -3,8 +3,8 @@ Merged extraction
 
 Every transistor row simulates the drawn core as extracted from its layout.
 The sign-off's own extraction keeps each MOS finger a device (496 in the
-core, dummies included), and a transient on it runs five to fourteen times
-slower than on the schematic. ``make layout`` therefore extracts the core
+core, dummies included), and a run on it takes five to fourteen times the
+CPU of the same run on the merged netlist below. ``make layout`` therefore extracts the core
 once more with Magic, capacitance only, and ``layout/merge_fingers.py`` writes
 each group of identical parallel fingers as one device. A group shares the
 model, W, L and the nets of gate, body and both diffusions, either way round.
