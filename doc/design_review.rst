@@ -396,7 +396,7 @@ DR22, DR23, DR25 and DR26 belong to later work and are not built yet.
      - whole, startup and model at tt and ff_hot on both netlists, recorded
        in the note on the merged extraction: frequency within 0.002%,
        amplitude within 0.04%, t90 and power equal, 5.5 to 13.7 times less
-       CPU. The CI run of caec9ab took 64.0 CPU minutes and 810 s on 8
+       CPU. The CI run of 7962600 took 61.4 CPU minutes and 776 s on 8
        cores
    * - DR25
      - A halved LP tail misses the amplitude row at ss_hot

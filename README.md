@@ -44,10 +44,11 @@ from `signoff run signoff/cavlo_core.toml` in the same run. The model rows
 come from the Verilog-A model fitted in that run, the band-select rows from
 its RTL simulation and routed block. The phase noise is a Leeson estimate
 from .noise at the operating point and a transient amplitude, not a
-periodic noise analysis. The worst corner is named for each row. The CI run
-of commit caec9ab, which sums the model's swing average over half a cycle
-and skips the band-select model searches on logic that fails its own
-testbench, printed the same figure for every row of both configurations.
+periodic noise analysis. The worst corner is named for each row. The CI runs
+of commits caec9ab and 7962600, which sum the model's swing average over half
+a cycle, skip the band-select model searches on logic that fails its own
+testbench and tidy the rf_ground bench, printed the same figure for every row
+of both configurations.
 
 | Row | Limit | Worst figure | Corner | Margin | Source |
 |---|---|---|---|---|---|
@@ -148,11 +149,12 @@ these is part of CI. The band-select bench reads the committed cards, so
 layout, and the project row card_drift fails until it is. CI runs `.ci/run`,
 which calls `make test` and then `signoff run` on each configuration in
 `signoff/`, and prints its wall time and CPU minutes.
-From a clean clone of commit caec9ab with an empty HOME, the whole of
-`.ci/run` took 810 s of wall time and 64.0 CPU minutes on 8 cores, with the
+From a clean clone of commit 7962600 with an empty HOME, the whole of
+`.ci/run` took 776 s of wall time and 61.4 CPU minutes on 8 cores, with the
 four planted faults included, and ended with `SIGNOFF PASS` for both
-configurations. The pending list is empty. The machine's own CPU counter
-agreed with the printed figure within 0.3 minutes. Two earlier runs of
+configurations. The pending list is empty. The run of caec9ab took 810 s and
+64.0 CPU minutes, and there the machine's own CPU counter agreed with the
+printed figure within 0.3 minutes. Two earlier runs of
 nearly the same code printed 74.0 (326475e) and 81.1 CPU minutes (1f9a126),
 the second with nothing else running, so the figure moves by several
 minutes from run to run on this machine. The band-select bench with its
