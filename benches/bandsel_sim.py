@@ -30,12 +30,17 @@ def run(command, log):
 
 
 # ICARUS TESTBENCHES
-def icarus(testbench, figure, design=(str(ROOT / LOGIC),), options=("-Wall",), name=None):
+def icarus(testbench, design=(str(ROOT / LOGIC),), options=("-Wall",), name=None):
     name = name or testbench
     run(["iverilog", "-g2012", *options, "-Wno-timescale", "-o", f"{name}.vvp",
          str(ROOT / VCO), str(ROOT / f"tests/bandsel/{testbench}.sv"), *design],
         f"{name}_compile.log")
-    found = re.findall(rf"^{figure} = (\d+)$", run(["vvp", "-n", f"{name}.vvp"], f"{name}.log"), re.MULTILINE)
+    return name, run(["vvp", "-n", f"{name}.vvp"], f"{name}.log")
+
+
+def count(output, figure):
+    name, text = output
+    found = re.findall(rf"^{figure} = (\d+)$", text, re.MULTILINE)
     if len(found) != 1:
         raise BenchError(f"{name} printed no {figure}, see {RUN / name}.log")
     return int(found[0])
@@ -50,8 +55,9 @@ def netlist_reset():
          f"dfflibmap -liberty {liberty}; abc -liberty {liberty}; opt_clean; write_verilog -noattr netlist.v"],
         "synthesis_run.log")
     models = [str(CELLS / "verilog/primitives.v"), str(CELLS / "verilog/sky130_fd_sc_hd.v")]
-    return icarus("reset_tb", "unknown_outputs", design=("netlist.v", *models),
-                  options=("-DFUNCTIONAL", "-DUNIT_DELAY="), name="reset_netlist")
+    output = icarus("reset_tb", design=("netlist.v", *models),
+                    options=("-DFUNCTIONAL", "-DUNIT_DELAY="), name="reset_netlist")
+    return count(output, "unknown_outputs")
 
 
 # MODEL DECKS
@@ -125,16 +131,22 @@ def searches(corner, vdd):
         f"tran 3n {stop_us:g}u 0 3n",
         ".endc",
     ])
-    return {int(channel): int(code) for channel, code in re.findall(r"channel (\d+) code (\d)", output)}
+    picked = {int(channel): int(code) for channel, code in re.findall(r"channel (\d+) code (\d)", output)}
+    failed = {int(channel): int(code) for channel, code in re.findall(r"channel (\d+) fail on code (\d)", output)}
+    return picked, failed
 
 
 def check_corner(corner, vdd):
     frequencies = tuning(corner, vdd)
-    picked = searches(corner, vdd)
+    picked, failed = searches(corner, vdd)
     failures = 0
     lines = []
     for channel in CHANNELS_MHZ:
         code = picked.get(channel)
+        if channel in failed:
+            failures += 1
+            lines.append(f"{channel} MHz: search ended with fail on code {failed[channel]}")
+            continue
         if code is None:
             failures += 1
             lines.append(f"{channel} MHz: no search result")
@@ -151,8 +163,10 @@ def check_corner(corner, vdd):
 def main():
     RUN.mkdir(parents=True, exist_ok=True)
     try:
-        failures = icarus("search_tb", "failures")
-        unknown_outputs = icarus("reset_tb", "unknown_outputs") + netlist_reset()
+        search = icarus("search_tb")
+        failures = count(search, "failures")
+        listed_misses = count(search, "listed_misses")
+        unknown_outputs = count(icarus("reset_tb"), "unknown_outputs") + netlist_reset()
 
         # BAND SEARCH AGAINST THE MODEL
         # Logic that fails its own search testbench already fails the row, so the model
@@ -170,7 +184,12 @@ def main():
     except BenchError as error:
         sys.exit(f"bandsel_sim: {error}")
 
+    # A listed miss is a faulty clock that the logic's checks cannot tell from a
+    # working one. It is printed with its case and does not count in failures.
+    for line in re.findall(r"^(.+): listed miss, (.+)$", search[1], re.MULTILINE):
+        print(f"listed miss: {line[0]} ({line[1]})")
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed_misses}")
     print(f"unknown_outputs = {unknown_outputs}")
 
 

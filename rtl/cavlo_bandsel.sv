@@ -1,7 +1,22 @@
 // Band search that counts the divided VCO clock against the reference.
 module cavlo_bandsel #(
   parameter int WINDOW_CYCLES = 1024, // one count is 1 MHz of VCO frequency at 32 MHz
-  parameter int SETTLE_CYCLES = 16
+  parameter int SETTLE_CYCLES = 16,
+
+  // The lowest trial, code 110 at ss_hot, counts 2180 on the committed model
+  // cards (2155 by the tank .ac). The floor lies 55 counts under the lower
+  // figure, so a refit of the bank (about 10 MHz) cannot reach it.
+  parameter int COUNT_FLOOR = 2100,
+
+  // The highest trial, code 000 at ss_cold, counts 2632 on the cards. The
+  // ceiling keeps 118 counts over it for a refit and for the low-power mode,
+  // whose smaller pair capacitance raises the frequency.
+  parameter int COUNT_CEILING = 2750,
+
+  // The acknowledge falls within 5 reference cycles of the window's end at a
+  // 65 MHz divided clock (three divided edges and two reference flops, each
+  // with a cycle of phase). 8 cycles pass any divided clock above 26 MHz.
+  parameter int DRAIN_CYCLES = 8
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -10,7 +25,8 @@ module cavlo_bandsel #(
   input  logic [11:0] target,
   output logic [2:0]  band,
   output logic        busy,
-  output logic        done
+  output logic        done,
+  output logic        fail
 );
 
   localparam int TIMER_WIDTH = $clog2(WINDOW_CYCLES > SETTLE_CYCLES ? WINDOW_CYCLES : SETTLE_CYCLES);
@@ -73,6 +89,8 @@ module cavlo_bandsel #(
   logic [2:0]             result;
   logic [11:0]            target_held;
   logic [11:0]            count_held;
+  logic [11:0]            count_previous;
+  logic [2:0]             code_previous;
   state_t                 state;
 
   // Trial code for the current bit: the bits found so far, this bit clear and
@@ -90,19 +108,33 @@ module cavlo_bandsel #(
     if (!reset_ref_n) acknowledge_sync <= '0;
     else              acknowledge_sync <= {acknowledge_sync[0], acknowledge_vco};
 
+  // COUNT CHECKS
+  // A higher code adds capacitance, so its count must be lower than that of
+  // a lower code. The first trial has no earlier count to compare.
+  logic out_of_range;
+  logic not_falling;
+
+  assign out_of_range = (count_held < 12'(COUNT_FLOOR)) || (count_held > 12'(COUNT_CEILING));
+  assign not_falling  = (bit_index != 2'd2) &&
+                        ((band > code_previous) ? (count_held >= count_previous)
+                                                : (count_held <= count_previous));
+
   always_ff @(posedge clk_ref or negedge reset_ref_n)
     if (!reset_ref_n) begin
-      state        <= IDLE;
-      request      <= 1'b0;
-      acknowledged <= 1'b0;
-      timer        <= '0;
-      bit_index    <= 2'd2;
-      result       <= '0;
-      target_held  <= '0;
-      count_held   <= '0;
-      band         <= '0;
-      busy         <= 1'b0;
-      done         <= 1'b0;
+      state          <= IDLE;
+      request        <= 1'b0;
+      acknowledged   <= 1'b0;
+      timer          <= '0;
+      bit_index      <= 2'd2;
+      result         <= '0;
+      target_held    <= '0;
+      count_held     <= '0;
+      count_previous <= '0;
+      code_previous  <= '0;
+      band           <= '0;
+      busy           <= 1'b0;
+      done           <= 1'b0;
+      fail           <= 1'b0;
     end else begin
       case (state)
         IDLE:
@@ -114,6 +146,7 @@ module cavlo_bandsel #(
             timer       <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
             busy        <= 1'b1;
             done        <= 1'b0;
+            fail        <= 1'b0;
             state       <= SETTLE;
           end
 
@@ -132,6 +165,7 @@ module cavlo_bandsel #(
             acknowledged <= 1'b1;
           if (timer == '0) begin
             request <= 1'b0;
+            timer   <= TIMER_WIDTH'(DRAIN_CYCLES - 1);
             state   <= DRAIN;
           end else begin
             timer <= timer - 1'b1;
@@ -140,7 +174,8 @@ module cavlo_bandsel #(
 
         // The count is read only once the acknowledge has fallen, so it is
         // stable in the VCO domain. Without a VCO clock it never rose, and
-        // the count reads as zero.
+        // the count reads as zero, under the floor. A clock that stops while
+        // the acknowledge is high leaves it high, so the wait is timed.
         DRAIN:
           if (!acknowledged) begin
             count_held <= '0;
@@ -148,22 +183,35 @@ module cavlo_bandsel #(
           end else if (!acknowledge_sync[1]) begin
             count_held <= count_vco;
             state      <= DECIDE;
-          end
-
-        DECIDE: begin
-          result <= decided;
-          if (bit_index == 2'd0) begin
-            band  <= decided;
+          end else if (timer == '0) begin
             busy  <= 1'b0;
-            done  <= 1'b1;
+            fail  <= 1'b1;
             state <= IDLE;
           end else begin
-            bit_index <= bit_index - 2'd1;
-            band      <= trial_code(decided, bit_index - 2'd1);
-            timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
-            state     <= SETTLE;
+            timer <= timer - 1'b1;
           end
-        end
+
+        DECIDE:
+          if (out_of_range || not_falling) begin
+            busy  <= 1'b0;
+            fail  <= 1'b1;
+            state <= IDLE;
+          end else begin
+            result         <= decided;
+            count_previous <= count_held;
+            code_previous  <= band;
+            if (bit_index == 2'd0) begin
+              band  <= decided;
+              busy  <= 1'b0;
+              done  <= 1'b1;
+              state <= IDLE;
+            end else begin
+              bit_index <= bit_index - 2'd1;
+              band      <= trial_code(decided, bit_index - 2'd1);
+              timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+              state     <= SETTLE;
+            end
+          end
 
         default:
           state <= IDLE;

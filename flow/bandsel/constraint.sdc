@@ -21,7 +21,7 @@ set_false_path -hold -from [get_clocks vco_div] -to [get_clocks clk_ref]
 
 # PORTS
 set reference_inputs [get_ports {start target[*]}]
-set outputs [get_ports {band[*] busy done}]
+set outputs [get_ports {band[*] busy done fail}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [concat $reference_inputs [get_ports rst_n]]
 set_load 0.005 $outputs
 set_input_delay -clock clk_ref -max 10.0 $reference_inputs

@@ -18,6 +18,7 @@ module bandsel_cosim #(
   logic [2:0]  band;
   logic        busy;
   logic        done;
+  logic        fail;
   logic        finished = 1'b0;
 
   // The reference clock is made here, because a SPICE pulse source costs
@@ -40,8 +41,11 @@ module bandsel_cosim #(
       start  <= 1'b1;
       @(posedge clk_ref);
       start  <= 1'b0;
-      @(posedge done);
-      $display("channel %0d code %0d", channel, band);
+      @(posedge done or posedge fail);
+      if (fail)
+        $display("channel %0d fail on code %0d", channel, band);
+      else
+        $display("channel %0d code %0d", channel, band);
     end
 
     finished <= 1'b1;

@@ -11,12 +11,14 @@ module reset_tb;
   logic [2:0]  band;
   logic        busy;
   logic        done;
+  logic        fail;
   logic        vco_div;
 
   logic checking = 1'b0;
   int   unknown_outputs = 0;
   int   samples = 0;
   int   searches_done = 0;
+  int   searches_failed = 0;
 
   always #15.625 clk_ref = !clk_ref;
 
@@ -30,14 +32,18 @@ module reset_tb;
     if ($isunknown(band)) unknown_outputs++;
     if ($isunknown(busy)) unknown_outputs++;
     if ($isunknown(done)) unknown_outputs++;
+    if ($isunknown(fail)) unknown_outputs++;
   endtask
 
-  always @(negedge clk_ref or band or busy or done)
+  always @(negedge clk_ref or band or busy or done or fail)
     if (checking)
       #1ps check_outputs();
 
   always @(posedge done)
     searches_done++;
+
+  always @(posedge fail)
+    searches_failed++;
 
   task automatic run_search;
     @(posedge clk_ref);
@@ -46,7 +52,7 @@ module reset_tb;
     start <= 1'b0;
     @(negedge clk_ref);
     fork
-      wait (done);
+      wait (done || fail);
       #200us;
     join_any
     disable fork;
@@ -72,10 +78,21 @@ module reset_tb;
     #500;
     run_search();
 
+    // VCO stopped inside the first window, which ends the search with fail
+    fork
+      run_search();
+      #10us vco_enable = 1'b0;
+    join
+    vco_enable = 1'b1;
+    #1us;
+    run_search();
+
     $display("samples = %0d", samples);
     $display("searches_done = %0d", searches_done);
-    if (searches_done != 2)
-      $display("error: %0d of 2 searches finished", searches_done);
+    $display("searches_failed = %0d", searches_failed);
+    if (searches_done != 3 || searches_failed != 1)
+      $display("error: %0d of 3 searches finished with done and %0d of 1 with fail",
+               searches_done, searches_failed);
     else
       $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
