@@ -83,6 +83,20 @@ pushing: setup layout
 	done
 	grep -H -e "^exit" -e "^pushing_mhz_v" -e "^kvco_peak_mhz_v" -e "^overlap_worst_pct" $(PUSHING)/*.txt
 
+# BAND SWITCH
+# The band code switched while the oscillator runs, at the two corners of the review.
+# The bench keeps one run folder, so each corner's figures are copied from it before the next.
+BAND_SWITCH := build/band_switch
+.PHONY: band_switch
+band_switch: setup layout
+	mkdir -p $(BAND_SWITCH)
+	{ date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse --short HEAD; git --no-optional-locks status --short ip layout benches; } > $(BAND_SWITCH)/started.txt
+	for corner in ss_cold ff_hot; do \
+		signoff sim $(CONFIG) band_switch --corner $$corner --samples 0 > $(BAND_SWITCH)/$$corner.txt 2>&1 || echo "exit $$?" >> $(BAND_SWITCH)/$$corner.txt; \
+		cat build/signoff/cavlo.sim.band_switch/spec/band_switch/$$corner/post.log >> $(BAND_SWITCH)/$$corner.txt 2>&1 || echo "no figures" >> $(BAND_SWITCH)/$$corner.txt; \
+	done
+	grep -H -e "^exit" -e "^f_011_drift_mhz" -e "^err_" -e "^error_mhz" $(BAND_SWITCH)/*.txt
+
 # DRAWN CORE
 # The core is drawn, then extracted with capacitance only, and its parallel fingers are merged
 # into the netlist that the sign-off simulates. Magic exits 0 after a script error, so each
@@ -133,13 +147,13 @@ crossings: $(addprefix crossing_,$(CROSSING_BENCHES))
 	head -n 1 $(CROSSINGS)/*_*.txt
 
 # DATASHEET
-# The datasheet's own tuning and peak-voltage runs, then its plots, which also read the spec folder
-# of a sign-off run (make signoff leaves one). A bench keeps one run folder, so each corner's
-# figures are copied from it before the next corner.
+# The datasheet's own tuning and peak-voltage runs and the model's tuning curves from the committed
+# cards, then its plots, which also read the spec folder of a sign-off run (make signoff leaves one).
+# A bench keeps one run folder, so each corner's figures are copied from it before the next corner.
 DATASHEET := build/datasheet
 DATASHEET_CONFIG := datasheet/datasheet.toml
 DATASHEET_RUN ?= build/signoff/cavlo/spec
-.PHONY: datasheet datasheet_runs
+.PHONY: datasheet datasheet_runs datasheet_model
 datasheet_runs: setup layout
 	mkdir -p $(DATASHEET)
 	{ date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse --short HEAD; git --no-optional-locks status --short ip benches signoff layout datasheet; } > $(DATASHEET)/started.txt
@@ -155,8 +169,13 @@ datasheet_runs: setup layout
 		signoff sim $(DATASHEET_CONFIG) inputs --corner $$corner --samples 0 > $$out 2>&1 || echo "exit $$?" >> $$out; \
 	done
 
-datasheet: datasheet_runs
-	$(PYTHON) datasheet/plots.py --run $(DATASHEET_RUN) --tuning $(DATASHEET) --out doc > $(DATASHEET)/plots.txt
+datasheet_model: setup
+	mkdir -p $(DATASHEET)
+	$(PYTHON) datasheet/model_tuning.py --out $(DATASHEET) > $(DATASHEET)/model_tuning_table.txt
+
+datasheet: datasheet_runs datasheet_model
+	$(PYTHON) datasheet/plots.py --run $(DATASHEET_RUN) --tuning $(DATASHEET) --model $(DATASHEET)/model_tuning.txt \
+		--out doc > $(DATASHEET)/plots.txt
 	grep -H -e "^exit" -e "no figures" $(DATASHEET)/*_*.txt || true
 
 # BAND-SELECT LOGIC

@@ -33,6 +33,8 @@ CORE = "xdut.xcore"
 # starts 16 ns after the kick.
 MAX_STEP = 2e-12
 SETTLE = 16e-9
+LOSS_FLOOR = 5e-6  # S
+BANK_SETTLE = 60e-9  # the off slices' terminals pump up to within 50 mV in about 30 ns
 CYCLES = 50
 KICK_START, KICK_WIDTH = 0.1e-9, 40e-12
 
@@ -173,9 +175,13 @@ def varactor_curve(p, gate, tune):
 
 # BANK OVER THE SWING
 
-def bank_swing():
-    # Every slice off, driven at the pair's swings and against its own small-signal capacitance
-    circuit = ["vdd vdd 0 {vdd}", "vb2 b2 0 0", "vb1 b1 0 0", "vb0 b0 0 0", "xbank tp tn b2 b1 b0 sp2 vdd 0 cavlo_bank"]
+def bank_swing(bias):
+    # Every slice off, driven at the pair's swings and against its own small-signal capacitance.
+    # The off slices' clamp and sink gates sit at the pair block's VCLAMP and REFGATE, and the
+    # swing pumps the slices' terminals up from their operating point before the window.
+    circuit = ["vdd vdd 0 {vdd}", "vb2 b2 0 0", "vb1 b1 0 0", "vb0 b0 0 0",
+               f"vclamp vclamp 0 {bias['vclamp']}", f"vrefgate refgate 0 {bias['refgate']}",
+               "xbank tp tn b2 b1 b0 sp2 vdd 0 vclamp refgate cavlo_bank"]
     output = spice("bank_ac", [*circuit, "vtp tp 0 dc {vdd} ac 0.5", "vtn tn 0 dc {vdd} ac 0.5 180"], "\n".join([
         f"ac lin 1 {DRIVE_HZ:g} {DRIVE_HZ:g}",
         "let b = imag((i(vtn) - i(vtp)) / 2)",
@@ -191,7 +197,7 @@ def bank_swing():
                  f"vtn tn 0 dc {VDD} sin({VDD} {-amplitude / 2} {DRIVE_HZ})"]
         spice(name, [*circuit, *drive], "\n".join([
             "save v(tp) v(tn) i(vtp) i(vtn)",
-            f"tran 1p {PAIR_PERIODS * period} 0 1p",
+            f"tran 1p {BANK_SETTLE + PAIR_PERIODS * period} {BANK_SETTLE} 1p",
             "linearize",
             f"wrdata {name}.txt v(tp) v(tn) i(vtp) i(vtn)",
         ]))
@@ -239,7 +245,7 @@ def pair_circuit(tp, tn):
         "iref vdd iref 20u",
         "rref vdd iref 1meg",
         "cref vdd iref 1p",
-        "xtail vdd 0 en iref tail vgb nb refgate cavlo_tail",
+        "xtail vdd 0 en iref tail vgb nb refgate vclamp cavlo_tail",
         "xpair tp tn vgb tail gp gn 0 cavlo_pair",
         "xbuf vddb 0 bp bn nb outp outn cavlo_buffer",
         "xload vddl 0 outp outn loadp loadn cavlo_divider_load",
@@ -254,7 +260,7 @@ def pair_small_signal(bias):
     circuit = pair_circuit(f"vtp tp 0 dc {bias['tp']} ac 0.5", f"vtn tn 0 dc {bias['tn']} ac 0.5 180")
     output = spice("pair_ac", circuit, "\n".join([
         "op",
-        'echo "tail $&i(vtp) $&i(vtn) $&v(vgb) $&v(tail)"',
+        'echo "tail $&i(vtp) $&i(vtn) $&v(vgb) $&v(tail) $&v(refgate) $&v(vclamp)"',
         "ac lin 181 2.0g 2.9g",
         "let y = (i(vtn) - i(vtp)) / 2",
         "let g = real(y)",
@@ -262,12 +268,12 @@ def pair_small_signal(bias):
         "let cap_buffer = imag((i(vbn) - i(vbp)) / 2) / (2 * pi * real(frequency))",
         "wrdata pair_ac.txt g cap cap_buffer",
     ]))
-    (i_tp, i_tn, vgb, tail), = printed(output, "tail", 1)
+    (i_tp, i_tn, vgb, tail, refgate, vclamp), = printed(output, "tail", 1)
     i_tail = -(i_tp + i_tn)
     if not 0.2e-3 < i_tail < 5e-3:
         raise cm.MeasureError(f"tail current of {1e3 * i_tail:.3f} mA in the pair block")
     table = cm.read_table(RUN / "pair_ac.txt", ["g", "cap", "cap_buffer"], scale="frequency")
-    return i_tail, table
+    return i_tail, table, {"vclamp": vclamp, "refgate": refgate}
 
 
 def pair_driven(bias, amplitude, frequency, name):
@@ -306,8 +312,8 @@ def fit():
     l, rs = inductor()
     var, var_residual = varactor()
     bias, points = tank()
-    i_tail, pair_ac = pair_small_signal(bias)
-    c_bank_swing = bank_swing()
+    i_tail, pair_ac, bank_bias = pair_small_signal(bias)
+    c_bank_swing = bank_swing(bank_bias)
 
     # Effective capacitance of each zero-phase point, with the inductor's loss
     frequency = {key: value[0] for key, value in points.items()}
@@ -332,7 +338,10 @@ def fit():
                         - rs / (rs**2 + (2 * np.pi * frequency[key] * l) ** 2) for key in keys])
     bits = np.array([[1, *(int(bit) for bit in reversed(key[0]))] for key in keys], dtype=float)
     loss, *_ = np.linalg.lstsq(bits, g_other, rcond=None)
-    if loss[0] < 0:
+    # Off slices lose almost nothing since their terminals are clamped rather than pulled
+    # up, so the intercept can land below zero by the error of the pair's small-signal
+    # conductance. Beyond 5 uS, 0.6% of the tank's conductance at code 000, it is a fault.
+    if loss[0] < -LOSS_FLOOR:
         raise cm.MeasureError(f"parallel loss of {loss[0]:g} S beside the inductor is negative")
     loss = np.maximum(loss, 0)
     r_p = {key: 1 / (rs / (rs**2 + (2 * np.pi * frequency[key] * l) ** 2) + bits[i] @ loss)

@@ -9,14 +9,14 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(en) v(xdut.tp) v(xdut.tn) v(iref) v(xdut.xcore.vgb) v(xdut.xcore.gp) v(xdut.xcore.tail) i(vdd) v(vtune) v(xdut.xcore.sp2) v(xdut.xcore.refgate) v(xdut.nb)
+save v(en) v(xdut.tp) v(xdut.tn) v(iref) v(xdut.xcore.vgb) v(xdut.xcore.gp) v(xdut.xcore.tail) i(vdd) v(vtune) v(xdut.xcore.sp2) v(xdut.xcore.refgate) v(xdut.nb) v(b2)
 
 * BANK 111, VTUNE 0.3 V
 alterparam code2=1
 alterparam tune=0.3
 reset
 tran 10p 300n 0 10p
-wrdata startup_low.txt v(en) v(xdut.tp) v(xdut.tn) v(iref) v(xdut.xcore.vgb) v(xdut.xcore.gp) v(xdut.xcore.tail) i(vdd) v(vtune) v(xdut.xcore.sp2) v(xdut.xcore.refgate) v(xdut.nb)
+wrdata startup_low.txt v(en) v(xdut.tp) v(xdut.tn) v(iref) v(xdut.xcore.vgb) v(xdut.xcore.gp) v(xdut.xcore.tail) i(vdd) v(vtune) v(xdut.xcore.sp2) v(xdut.xcore.refgate) v(xdut.nb) v(b2)
 
 * BANK 000, VTUNE 1.5 V
 alterparam code2=0
@@ -25,6 +25,6 @@ alterparam code0=0
 alterparam tune=1.5
 reset
 tran 10p 300n 0 10p
-wrdata startup_high.txt v(en) v(xdut.tp) v(xdut.tn) v(iref) v(xdut.xcore.vgb) v(xdut.xcore.gp) v(xdut.xcore.tail) i(vdd) v(vtune) v(xdut.xcore.sp2) v(xdut.xcore.refgate) v(xdut.nb)
+wrdata startup_high.txt v(en) v(xdut.tp) v(xdut.tn) v(iref) v(xdut.xcore.vgb) v(xdut.xcore.gp) v(xdut.xcore.tail) i(vdd) v(vtune) v(xdut.xcore.sp2) v(xdut.xcore.refgate) v(xdut.nb) v(b2)
 .endc
 .end

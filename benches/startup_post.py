@@ -5,13 +5,12 @@ from pathlib import Path
 import numpy as np
 
 import cavlo_measure as cm
-from cavlo_measure.startup import SETTLED, VECTORS, oxide_voltages
+from cavlo_measure.startup import SETTLED, VECTORS, off_bank_switch, oxide_voltages
 
 RUN = Path(os.environ["SIGNOFF_DIR"])
 
 
-def measure(name):
-    table = cm.read_table(RUN / f"startup_{name}.txt", VECTORS)
+def measure(name, table):
     t = table["time"]
     tp, tn, en = table["v(xdut.tp)"], table["v(xdut.tn)"], table["v(en)"]
     cm.check_antiphase(t, tp, tn, *SETTLED)
@@ -51,11 +50,17 @@ def measure(name):
 
 
 def main():
-    runs = {name: measure(name) for name in ("low", "high")}
+    tables = {name: cm.read_table(RUN / f"startup_{name}.txt", VECTORS) for name in ("low", "high")}
+    runs = {name: measure(name, table) for name, table in tables.items()}
     cm.print_runs(runs)
     print(f"t90_ns = {cm.worst([r['t90_ns'] for r in runs.values()], 'max'):.5g}")
     print(f"amplitude_v = {cm.worst([r['amplitude_v'] for r in runs.values()], 'min'):.5g}")
     print(f"ripple_pct = {cm.worst([r['ripple_pct'] for r in runs.values()], 'max'):.5g}")
+
+    # OFF BANK SWITCH
+    # Every slice is on at code 111, so the off MSB switch is read in the code 000 run
+    for key, value in off_bank_switch(tables["high"]).items():
+        print(f"{key} = {value:.5g}")
 
 
 if __name__ == "__main__":

@@ -97,6 +97,18 @@ def settled_frequency(t, vp, vn, start, stop=None, min_cycles=20):
     return float((crossings.size - 1) / (crossings[-1] - crossings[0]))
 
 
+def steady_frequency(t, vp, vn, early, late, tolerance, min_cycles=20):
+    # The later window's frequency, once the earlier window agrees with it within tolerance (Hz)
+    if early[1] > late[0]:
+        raise MeasureError(f"window {early[0]:g} to {early[1]:g} s does not end before {late[0]:g} s")
+    first = settled_frequency(t, vp, vn, *early, min_cycles=min_cycles)
+    second = settled_frequency(t, vp, vn, *late, min_cycles=min_cycles)
+    if abs(second - first) > tolerance:
+        raise MeasureError(f"frequency moves {1e-6 * (second - first):+.4f} MHz from {early[0]:g} s to {late[0]:g} s, "
+                           f"more than {1e-6 * tolerance:g} MHz")
+    return second
+
+
 def amplitude(t, vp, vn, start, stop=None, min_cycles=20):
     _, values = _differential(t, vp, vn, start, stop, min_cycles)
     return float(values.mean())

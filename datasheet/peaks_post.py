@@ -2,13 +2,12 @@ import os
 from pathlib import Path
 
 import cavlo_measure as cm
-from cavlo_measure.startup import SETTLED, VECTORS, oxide_voltages
+from cavlo_measure.startup import SETTLED, VECTORS, off_bank_switch, oxide_voltages
 
 RUN = Path(os.environ["SIGNOFF_DIR"])
 
 
-def measure(setting):
-    table = cm.read_table(RUN / f"peaks_{setting}.txt", VECTORS)
+def measure(setting, table):
     t = table["time"]
     tp, tn, en = table["v(xdut.tp)"], table["v(xdut.tn)"], table["v(en)"]
     cm.check_antiphase(t, tp, tn, *SETTLED)
@@ -29,7 +28,13 @@ def measure(setting):
 
 
 def main():
-    cm.print_runs({f"bank{setting}": measure(setting) for setting in ("000_0v3", "111_1v5")})
+    tables = {setting: cm.read_table(RUN / f"peaks_{setting}.txt", VECTORS) for setting in ("000_0v3", "111_1v5")}
+    cm.print_runs({f"bank{setting}": measure(setting, table) for setting, table in tables.items()})
+
+    # OFF BANK SWITCH
+    # The MSB switch is off only at code 000
+    for key, value in off_bank_switch(tables["000_0v3"]).items():
+        print(f"{key} = {value:.5g}")
 
 
 if __name__ == "__main__":

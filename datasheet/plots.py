@@ -10,6 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from matplotlib.lines import Line2D
 
 import cavlo_measure as cm
 from cavlo_measure.startup import SETTLED, VECTORS, oxide_voltages
@@ -20,6 +21,7 @@ TUNES = np.round(np.arange(0.3, 1.5001, 0.1), 2)
 BAND_GHZ = (2.400, 2.4835)
 OFFSET_HZ = 1e6
 DPI = 100
+MODEL_HEADER = "corner code vtune_v f_ghz amp_v idd_ma kvco_mhz_v".split()
 
 
 # INPUTS
@@ -56,31 +58,99 @@ def tuning_curves(folder, corner):
     return curves
 
 
-# TUNING CURVES
+def model_curves(path):
+    path = Path(path)
+    if not path.is_file():
+        raise cm.MeasureError(f"{path}: no such file, run datasheet/model_tuning.py first")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].split() != MODEL_HEADER:
+        raise cm.MeasureError(f"{path}: header does not match {' '.join(MODEL_HEADER)}")
+    rows = {}
+    for line in lines[1:]:
+        parts = line.split()
+        try:
+            if len(parts) != len(MODEL_HEADER):
+                raise ValueError
+            corner, code, tune, frequency, _, _, slope = parts
+            rows.setdefault((corner, code), []).append(
+                (float(tune), float(frequency), np.nan if slope == "-" else float(slope)))
+        except ValueError:
+            raise cm.MeasureError(f"{path}: unread line '{line}'") from None
 
-def plot_tuning(tuning, run, out):
+    curves = {}
+    for corner in CORNERS:
+        for code in CODES:
+            if (corner, code) not in rows:
+                raise cm.MeasureError(f"{path}: no curve of {code} at {corner}")
+            tune, frequency, slope = np.array(rows[(corner, code)]).T
+            step = np.diff(tune)
+            spans = np.isclose(tune[0], TUNES[0]) and np.isclose(tune[-1], TUNES[-1])
+            if not spans or step[0] <= 0 or not np.allclose(step, step[0]) or not np.all(np.isfinite(frequency)) \
+                    or not np.all(np.isfinite(slope[1:-1])):
+                raise cm.MeasureError(f"{path}: curve of {code} at {corner} is not an even sweep from 0.3 to 1.5 V")
+            curves[corner, code] = tune, frequency, slope
+    return curves
+
+
+# TUNING CURVES
+# The tank .ac takes the varactor and the pair at the DC bias point, the model
+# takes their capacitance over the swing, so each corner gets both sets.
+
+def plot_tuning(tuning, run, model, out):
     table = values(Path(run) / "values.csv")
     fig, axes = plt.subplots(2, 2, figsize=(7.5, 5.5), sharex=True, sharey=True)
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(CODES)))
     for ax, corner in zip(axes.flat, CORNERS):
         ax.axhspan(*BAND_GHZ, color="0.88", lw=0)
         curves = tuning_curves(tuning, corner)
+        gaps = []
         for code, colour in zip(CODES, colours):
-            ax.plot(TUNES, curves[code], color=colour, lw=1.2, label=code)
+            tune, frequency, _ = model[corner, code]
+            ax.plot(tune, frequency, color=colour, lw=1.2)
+            ax.plot(TUNES, curves[code], color=colour, lw=0.7, ls="--")
+            gaps.append(np.interp(TUNES, tune, frequency) - curves[code])
+        gaps = 1e3 * np.concatenate(gaps)
+        print(f"{corner} model_minus_tank_min_mhz = {gaps.min():.1f}")
+        print(f"{corner} model_minus_tank_max_mhz = {gaps.max():.1f}")
         low, high = table[("coverage_low", corner)], table[("coverage_high", corner)]
-        ax.plot([0.3, 1.5], [low, high], "kx", ms=6, label="coverage,\ntransient")
+        ax.plot([0.3, 1.5], [low, high], "kx", ms=6)
         if corner == "tt":
-            ax.plot([0.9], [table[("function_typical", "tt")]], "k+", ms=8, label="whole,\n011 at 0.9 V")
+            ax.plot([0.9], [table[("function_typical", "tt")]], "k+", ms=8)
         ax.set_title(corner, fontsize=10)
         ax.grid(True, lw=0.3)
     for ax in axes[1]:
         ax.set_xlabel("VTUNE (V)")
     for ax in axes[:, 0]:
         ax.set_ylabel("Frequency (GHz)")
+    handles = [Line2D([], [], color=colour, lw=1.2, label=code) for code, colour in zip(CODES, colours)]
+    handles += [Line2D([], [], color="k", lw=1.2, label="model,\nlarge signal"),
+                Line2D([], [], color="k", lw=0.7, ls="--", label="tank .ac,\nDC bias"),
+                Line2D([], [], color="k", marker="x", ms=6, ls="", label="coverage,\ntransient"),
+                Line2D([], [], color="k", marker="+", ms=8, ls="", label="whole,\n011 at 0.9 V")]
+    fig.legend(handles=handles, loc="center right", fontsize=7, title="Code", title_fontsize=8)
+    fig.tight_layout(rect=(0, 0, 0.84, 1))
+    fig.savefig(Path(out) / "cavlo_tuning.png", dpi=DPI)
+    plt.close(fig)
+
+
+def plot_kvco(model, out):
+    fig, axes = plt.subplots(2, 2, figsize=(7.5, 5.5), sharex=True, sharey=True)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, len(CODES)))
+    for ax, corner in zip(axes.flat, CORNERS):
+        for code, colour in zip(CODES, colours):
+            tune, _, slope = model[corner, code]
+            ax.plot(tune[1:-1], slope[1:-1], color=colour, lw=1.2, label=code)
+        ax.set_xlim(TUNES[0], TUNES[-1])
+        ax.set_title(corner, fontsize=10)
+        ax.grid(True, lw=0.3)
+    for ax in axes[1]:
+        ax.set_xlabel("VTUNE (V)")
+    for ax in axes[:, 0]:
+        ax.set_ylabel("Kvco, model (MHz/V)")
     handles, labels = axes[0, 0].get_legend_handles_labels()
     fig.legend(handles, labels, loc="center right", fontsize=8, title="Code", title_fontsize=8)
-    fig.tight_layout(rect=(0, 0, 0.85, 1))
-    fig.savefig(Path(out) / "cavlo_tuning.png", dpi=DPI)
+    fig.tight_layout(rect=(0, 0, 0.87, 1))
+    fig.savefig(Path(out) / "cavlo_kvco.png", dpi=DPI)
     plt.close(fig)
 
 
@@ -177,11 +247,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default="build/signoff/cavlo/spec", help="spec folder of a signoff run")
     parser.add_argument("--tuning", default="build/datasheet", help="folder of the datasheet runs")
+    parser.add_argument("--model", default="build/datasheet/model_tuning.txt", help="from datasheet/model_tuning.py")
     parser.add_argument("--limits", default="signoff/cavlo.limits.toml")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     try:
-        plot_tuning(args.tuning, args.run, args.out)
+        model = model_curves(args.model)
+        plot_tuning(args.tuning, args.run, model, args.out)
+        plot_kvco(model, args.out)
         plot_startup(args.run, args.out)
         plot_phase_noise(args.run, args.limits, args.out)
         print_settled_peaks(args.run)

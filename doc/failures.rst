@@ -329,3 +329,81 @@ plate, and an m4 tie to VSS within 0.4 um of a top plate. The plates were
 moved apart, the feeds of the top plates were set 1.2 um clear of every
 bottom plate, and the ties were shortened. DRC and LVS of the core then
 passed.
+
+Off bank slices at a mid-rail
+-----------------------------
+The off bank switch saw VDD and the swing from its gate (2.18 V settled at tt
+and 2.33 V at ff_hot, code 000), and its long pfet pull-ups took about 0.7 us
+to lift a slice from VSS at ss_cold. Four biases were tried before the one
+that landed, each in start-up transients of the whole circuit at code 000
+and 1.5 V:
+
+1. A mid-rail VMID from a wide diode-connected pfet over a 3 to 8 uA sink,
+   and each terminal tied to it through an nfet whose gate is at VDD while
+   the slice is off (0.42 um wide, 0.5, 1 and 2 um long for bits 2, 1 and
+   0). On the schematic, R_p at code 000 at tt fell from 1360 to 1239 ohm,
+   the off switch peaked at 2.10 V settled at ff_hot, and the terminal fell
+   to -0.126 V during start-up at ss_hot. VMID follows the pfet's threshold,
+   from 0.54 V at ss_cold to 1.09 V at ff_hot, and the element conducts
+   harder below VMID than above it, so the swing pumped the terminals 0.3 to
+   0.46 V above VMID. Elements long enough for R_p settled in 100 to 200 ns
+   at ss_hot instead of 100 ns.
+2. A clamp instead of a mid-rail: a diode-connected nfet from VGB and a
+   switch to each terminal, and a 0.2 uA copy of the tail mirror holding it
+   down. The swing pumps the terminal until its troughs sit on the clamp, so
+   the switch sees the clamp and twice the swing, 1.46 to 1.51 V settled on
+   the schematic. But the clamp sat at only 0.28 V at ss_cold when the
+   oscillation grew by 2 V in 4 ns, and the terminal fell to -0.47 V.
+3. The clamp from a follower from VDD with its gate at VGB, which loads VGB
+   with gates alone: -0.247 V at ss_cold on the schematic and -0.156 V on
+   the extracted core (peak 1.23 V). A follower twice as wide and half the
+   sink current gave -0.227 and -0.263 V, so the clamp's level, not its
+   strength, was short.
+4. The followers' gate one diode drop above VGB, fed with 0.6 uA: -0.32 to
+   -0.38 V at every corner, because 0.6 uA could not charge the 0.1 pF of
+   follower gates and wiring before the oscillation started, and the
+   terminals still sat at VSS.
+
+The landed bias feeds the diode with 3 uA. At the slow corners the diode
+drop would pass VDD, so the feed holds the followers' gate just under VDD.
+On the extracted core the off switch peaks at 1.67 to 1.86 V settled, the
+terminal stays 0.014 V or more above VSS over the record (ss_hot), and R_p
+at code 000 at tt is 1221.8 ohm against 1207.3 before. A diode four times as wide
+lowered the peak at ff_hot to 1.81 V but took ss_cold to -0.023 V.
+
+Band-switch reference too early
+-------------------------------
+The first run of band_switch on the clamped bank failed its own settled
+check: the frequency at code 011 moved -0.21 MHz at ss_cold between the
+windows at 200 and 300 ns. The start-up overshoot pumps an off slice above
+its settled level, and only the 0.2 uA sink brings it back, in about 300 ns.
+The reference windows and the code steps moved 100 ns later.
+
+Slow bank block run
+-------------------
+The model's driven bank must let the swing pump the off slices up before its
+window. With the tail inside the block run to supply VGB and REFGATE, 300
+ns at 1 ps took 3.5 minutes for each of the three swings. The run now holds
+the clamp and sink gates at the pair block's operating point, and 60 ns is
+enough, since the terminals pump to within 50 mV in about 30 ns.
+
+Off-state loss below zero
+-------------------------
+Without the pull-ups an off slice loses almost nothing, and the model fit put
+the parallel loss of code 000 at -0.012 uS at ff_hot and -1.8 uS at ss_hot,
+which the bench took for a fault. The intercept carries the error of the
+pair's small-signal conductance, so fitted losses down to -5 uS (0.6% of the
+tank's conductance at code 000) are now read as zero.
+
+Long devices beyond the kit's bins
+----------------------------------
+A 0.42 x 20 um nfet with its gate at VDD carried 5.9 uA at ss_cold, where
+0.42 x 15 um carried 2.7 uA, and a 30 um device failed its operating point.
+Long devices are now two in series of 8 um or less.
+
+Tap strips in the bank rows
+---------------------------
+The first drawing of the bank's new devices put a tap strip on each side
+0.25 um from the middle one (0.27 um is the rule), and the clamp's diode
+beyond the bias row's well lay 16.8 um from the nearest tap (15 um). One
+strip now spans each bank row, and the diode has a tap of its own.

@@ -1,4 +1,4 @@
-.subckt cavlo_tail VDD VSS EN IREF TAIL VGB NB REFGATE
+.subckt cavlo_tail VDD VSS EN IREF TAIL VGB NB REFGATE VCLAMP
 
 * ENABLE
 xinvn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,5 +57,13 @@ xload drive ota_mir VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0
 xpass VGB drive VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a few hundred uA while the gate nodes charge
 xbleed VGB REFGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 4 uA keeps xpass conducting
 xcc drive VGB sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF Miller: 1% overshoot on the extracted core at tt, where 50 fF gave 10%
+
+* BANK CLAMP
+* The off bank slices' followers take their gate from one diode drop above VGB, about
+* 1.7 V at tt and ff_hot. At the slow corners that drop would pass VDD, so the current
+* source's pfet holds VCLAMP just under VDD instead. 3 uA charges VCLAMP's 0.1 pF of
+* gates and wiring within the rest of the start-up chain.
+xclampp VCLAMP pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 3 uA
+xclampd VCLAMP VCLAMP VGB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=2.58 ps=3.87 ; a copy of one follower; 16 um lowers ss_cold's clamp below the swing
 
 .ends cavlo_tail

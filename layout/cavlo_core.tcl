@@ -263,7 +263,10 @@ foreach dev {xvn xvp} {
 
 # BANK
 # One row per bit: plates under the trunks, switch on the axis, and below it the
-# pull-downs beside the axis and the long pull-ups outside them
+# pull-downs beside the axis over a tap strip. Each side has its own off-state bias:
+# the sink and the inverter beside the pull-down, and above the gate line the clamp switch and
+# the clamp follower, whose row sits clear of the switch's source line to the left plate.
+set bias_rows {}
 foreach {bit nf size yk} {2 16 11.63 34.1 1 8 8.18 47.72 0 4 5.74 59.61} {
     mim xcb${bit}n $size [expr {-$T}] $yk east
     mim xcb${bit}p $size $T $yk west
@@ -276,42 +279,77 @@ foreach {bit nf size yk} {2 16 11.63 34.1 1 8 8.18 47.72 0 4 5.74 59.61} {
 
     set yh [expr {$yk - 5.35}]
     set yb [expr {$yk - 3.95}]
+    set yc [expr {$yh + 4.5}]
+    lappend bias_rows $yh
     mos xd${bit}b sky130_fd_pr__nfet_01v8 0.42 0.15 1 -3.0 $yh small
     mos xd${bit}a sky130_fd_pr__nfet_01v8 0.42 0.15 1 3.0 $yh small
-    mos xu${bit}b sky130_fd_pr__pfet_01v8 0.42 8 1 -10.5 $yh small
-    mos xu${bit}a sky130_fd_pr__pfet_01v8 0.42 8 1 10.5 $yh small
 
     # gate line
     h m2 $yb -10.5 10.5
-    foreach dev [list xs$bit xd${bit}b xd${bit}a xu${bit}b xu${bit}a] {
+    foreach dev [list xs$bit xd${bit}b xd${bit}a] {
         set gy [expr {$dev eq "xs$bit" ? $M($dev,gb) : $M($dev,gt)}]
         v m3 $M($dev,gx) $gy $yb 0.38
         via 2 $M($dev,gx) $yb
     }
 
     foreach side {-1 1} tag {b a} {
-        # switch node: pull-up drain, pull-down drain, riser to the switch strap
         set node [expr {$side < 0 ? $M(xs$bit,s) : $M(xs$bit,d)}]
+        mos xl$bit$tag sky130_fd_pr__nfet_01v8 0.42 2 1 [expr {$side * 7.5}] $yh small
+        mos xi$bit${tag}n sky130_fd_pr__nfet_01v8 0.42 0.15 1 [expr {$side * 10.0}] $yh small
+        mos xi$bit${tag}p sky130_fd_pr__pfet_01v8 0.42 0.15 1 [expr {$side * 13.0}] $yh small
+        mos xw$bit$tag sky130_fd_pr__nfet_01v8 1 0.15 1 [expr {$side * 5.95}] $yc small
+        mos xk$bit$tag sky130_fd_pr__nfet_01v8 1 0.15 4 [expr {$side * 8.0}] $yc
+
+        # switch node: sink and pull-down drains, riser to the switch strap and the clamp switch
         h m2 $yh [expr {$side * 6.355}] [expr {$side * 3.22}]
         via 2 [expr {$side * 4.8}] $yh
-        v m3 [expr {$side * 4.8}] $yh $node
+        v m3 [expr {$side * 4.8}] $yh [expr {max($node, $yc + 0.2)}]
         via 2 [expr {$side * 4.8}] $node
+        via 2 [expr {$side * 4.8}] $yc
+        h m2 $yc [expr {$side * 4.8}] [expr {$side * 5.73}]
 
         # pull-down source to the tap below
         h m2 $yh [expr {$side * 2.78}] [expr {$side * 2.2}]
         v m2 [expr {$side * 2.2}] $yh [expr {$yh - 1.0}]
 
-        # pull-up well and source, out to the VDD spine
-        set xu [expr {$side * 10.5}]
-        rect nwell [expr {$xu - 4.47}] [expr {$yh - 1.35}] [expr {$xu + 4.47}] [expr {$yh + 0.39}]
-        set outer [expr {$xu + 3.8 * $side}]
-        set inner [expr {$xu - 3.0 * $side}]
-        tap n [expr {min($outer, $inner)}] [expr {max($outer, $inner)}] [expr {$yh - 1.0}] [expr {$side * 14.0}]
-        h m2 $yh [expr {$side * 14.0}] [expr {$side * 60.0}]
+        # sink and inverter sources down to the VSS line, inverter gates up to the gate line
+        foreach x {8.645 9.78} {v m2 [expr {$side * $x}] $yh [expr {$yh - 1.6}]}
+        foreach dev [list xi$bit${tag}n xi$bit${tag}p] {
+            v m2 $M($dev,gx) $M($dev,gt) $yb
+            rect m3 [expr {$M($dev,gx) - 0.25}] [expr {$M($dev,gt) - 0.25}] [expr {$M($dev,gx) + 0.25}] [expr {$M($dev,gt) + 0.25}]
+        }
+
+        # sink gate down to the REFGATE line
+        v m3 $M(xl$bit$tag,gx) $M(xl$bit$tag,gt) [expr {$yh - 2.3}]
+        via 2 $M(xl$bit$tag,gx) [expr {$yh - 2.3}]
+        h m2 [expr {$yh - 2.3}] $M(xl$bit$tag,gx) [expr {$side * 59.25}]
+        via 2 [expr {$side * 59.25}] [expr {$yh - 2.3}]
+
+        # inverter output, and its riser over to the clamp switch gate
+        h m2 $yh [expr {$side * 10.22}] [expr {$side * 12.78}]
+        set yn [expr {$M(xw$bit$tag,gt) + 0.7}]
+        via 2 [expr {$side * 11.5}] $yh
+        v m3 [expr {$side * 11.5}] $yh [expr {$yn + 0.15}]
+        h m3 $yn [expr {$side * 11.65}] [expr {$M(xw$bit$tag,gx) - $side * 0.15}]
+        v m3 $M(xw$bit$tag,gx) $M(xw$bit$tag,gt) [expr {$yn + 0.15}]
+
+        # inverter well, its tap and source out to the VDD spine
+        rect nwell [expr {$side * 11.5}] [expr {$yh - 1.35}] [expr {$side * 14.7}] [expr {$yh + 0.6}]
+        tap n [expr {min($side * 12.0, $side * 14.3)}] [expr {max($side * 12.0, $side * 14.3)}] [expr {$yh - 1.0}] [expr {$side * 14.0}]
         v m2 [expr {$side * 14.0}] [expr {$yh - 1.0}] $yh
+        h m2 $yh [expr {$side * 13.22}] [expr {$side * 60.0}]
         via 2 [expr {$side * 60.0}] $yh
+
+        # clamp: switch to the follower source, follower drain to VDD, gate to the VCLAMP line
+        h m2 $M(xk$bit$tag,s) [expr {$side * 6.17}] [expr {$side * 7.04}] 0.36
+        h m2 $M(xk$bit$tag,d) [expr {$side * 8.48}] [expr {$side * 14.0}] 0.36
+        via 2 [expr {$side * 14.0}] $M(xk$bit$tag,d)
+        v m3 [expr {$side * 14.0}] $yh $M(xk$bit$tag,d)
+        via 2 [expr {$side * 14.0}] $yh
+        h m2 $M(xk$bit$tag,gt) $M(xk$bit$tag,gx) [expr {$side * 60.8}]
+        via 2 [expr {$side * 60.8}] $M(xk$bit$tag,gt)
     }
-    tap p -3.5 3.5 [expr {$yh - 1.0}] {-2.2 0 2.2}
+    tap p -11.2 11.2 [expr {$yh - 1.0}] {-9.78 -8.645 -2.2 0 2.2 8.645 9.78}
     v m2 0 [expr {$yh - 1.0}] [expr {$yh - 1.6}]
     h m2 [expr {$yh - 1.6}] -58.5 58.5
     via 2 -58.5 [expr {$yh - 1.6}]
@@ -433,7 +471,7 @@ via 2 $M(xtailc_a,gx) -10.75
 # below rise on odd ones, so the two never meet.
 set yn -30.0
 set yp -50.5
-set tracks {VSS VDD EN enb IREF ref_top REFGATE ref_mid NB VGB pbias drive sense ota_tail ota_mir rep rep_src sinkp_mid}
+set tracks {VSS VDD EN enb IREF ref_top REFGATE ref_mid NB VGB pbias drive sense ota_tail ota_mir rep rep_src sinkp_mid VCLAMP}
 set index 0
 foreach net $tracks {
     set Y($net) [expr {-34.2 - 0.7 * $index}]
@@ -525,10 +563,16 @@ foreach {name device w l nf snet gnet dnet} {
     xloadd pfet_01v8 2 0.35 1 VDD ota_mir ota_mir
     xload pfet_01v8 2 0.35 1 VDD ota_mir drive
     xpass pfet_01v8 3 0.15 1 VDD drive VGB
+    xclampp pfet_01v8 2.5 1 1 VDD pbias VCLAMP
 } {
     set k [cell $k p $name sky130_fd_pr__$device $w $l $nf $snet $gnet $dnet]
 }
 set plast [expr {0.7 + 1.4 * $k}]
+
+# The bank clamp's diode is an nfet, so it stands beyond the p row's well, where the
+# n row has no slot left clear of the replica resistor's riser
+set k [cell [expr {$k + 1}] p xclampd sky130_fd_pr__nfet_01v8 4 0.15 4 VGB VCLAMP VCLAMP]
+tap p [expr {$M(xclampd,c0) - 0.3}] [expr {$M(xclampd,c4) + 0.3}] [expr {$yp - 2.2}]
 
 # taps and well of the two rows
 tap p -47.0 47.0 -33.7
@@ -576,6 +620,17 @@ rect m4 [expr {$xc - 0.4}] [expr {$yc + 3.3}] [expr {$xc + 0.4}] [expr {$yc + 5.
 stack $xc [expr {$yc + 5.5}] 2 4
 drop drive $xc [expr {$yc + 5.5}]
 drop VGB [expr {$xc - 5.2}] $yc
+
+# BANK BIAS RISERS
+# VCLAMP and REFGATE rise beside the supply spines to the bank rows
+foreach side {-1 1} {
+    lappend span(VCLAMP) [expr {$side * 60.8}]
+    via 2 [expr {$side * 60.8}] $Y(VCLAMP)
+    v m3 [expr {$side * 60.8}] $Y(VCLAMP) [expr {[lindex $bias_rows end] + 5.575}]
+    lappend span(REFGATE) [expr {$side * 59.25}]
+    via 2 [expr {$side * 59.25}] $Y(REFGATE)
+    v m3 [expr {$side * 59.25}] $Y(REFGATE) [expr {[lindex $bias_rows end] - 2.3}]
+}
 
 # TRACKS
 foreach net $tracks {

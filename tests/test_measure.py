@@ -8,6 +8,7 @@ import pytest
 
 import cavlo_measure as measure
 from cavlo_measure import MeasureError
+from cavlo_measure.startup import off_bank_switch
 
 FREQUENCY = 2.44e9
 AMPLITUDE = 0.64
@@ -59,6 +60,36 @@ def test_envelope_per_cycle():
     starts, values = measure.envelope(t, vp, vn, 5e-9, 15e-9)
     assert np.diff(starts) == pytest.approx(np.full(starts.size - 1, 1 / FREQUENCY), rel=1e-4)
     assert values == pytest.approx(np.full(values.size, AMPLITUDE), rel=5e-3)
+
+
+def chirp_pair(t, slope):
+    swing = AMPLITUDE / 2 * np.sin(2 * np.pi * (FREQUENCY * t + slope * t**2 / 2))
+    return VDD + swing, VDD - swing
+
+
+def test_steady_frequency_of_constant_tone():
+    t = time_axis(100e-9)
+    vp, vn = tank_pair(t)
+    frequency = measure.steady_frequency(t, vp, vn, (20e-9, 40e-9), (70e-9, 90e-9), tolerance=0.05e6, min_cycles=40)
+    assert frequency == pytest.approx(FREQUENCY, abs=0.01e6)
+
+
+def test_steady_frequency_refuses_drift():
+    # 1 MHz in 100 ns, as a slice whose terminals still settle would give
+    t = time_axis(100e-9)
+    vp, vn = chirp_pair(t, 1e6 / 100e-9)
+    with pytest.raises(MeasureError):
+        measure.steady_frequency(t, vp, vn, (20e-9, 40e-9), (70e-9, 90e-9), tolerance=0.05e6)
+    vp, vn = chirp_pair(t, 0.02e6 / 100e-9)
+    frequency = measure.steady_frequency(t, vp, vn, (20e-9, 40e-9), (70e-9, 90e-9), tolerance=0.05e6)
+    assert frequency == pytest.approx(FREQUENCY + 0.016e6, abs=0.01e6)
+
+
+def test_steady_frequency_refuses_overlapping_windows():
+    t = time_axis(100e-9)
+    vp, vn = tank_pair(t)
+    with pytest.raises(MeasureError):
+        measure.steady_frequency(t, vp, vn, (20e-9, 60e-9), (50e-9, 90e-9), tolerance=0.05e6)
 
 
 # SIGN AND PHASE
@@ -432,3 +463,29 @@ def test_drift_of_settling_supply():
     assert abs(measure.drift_pct(t, steady, 120e-9, 179e-9)) < 0.3
     settling = 1.4e-3 * (1 - 0.5 * np.exp(-t / 40e-9)) + carrier
     assert measure.drift_pct(t, settling, 120e-9, 179e-9) == pytest.approx(0.931, rel=0.03)
+
+
+# OFF BANK SWITCH
+
+def off_slice_table(gate_level):
+    # Terminal pulled from -0.15 V up to VDD while the swing grows, gate with a small 2f ripple
+    t = time_axis(300e-9)
+    swing = 0.4 * (1 - np.exp(-t / 20e-9)) * np.sin(2 * np.pi * FREQUENCY * t)
+    terminal = VDD - (VDD + 0.15) * np.exp(-t / 5e-9) + swing
+    gate = gate_level + 5e-3 * np.cos(4 * np.pi * FREQUENCY * t)
+    return {"time": t, "v(en)": enable(t, 2e-9), "v(xdut.xcore.sp2)": terminal, "v(b2)": gate}
+
+
+def test_off_bank_switch():
+    figures = off_bank_switch(off_slice_table(0.0))
+    assert figures["bank_switch_settled_v"] == pytest.approx(VDD + 0.4, abs=6e-3)
+    assert figures["bank_terminal_min_v"] == pytest.approx(-0.15, abs=2e-3)
+
+
+def test_off_bank_switch_refuses_an_on_slice_or_short_record():
+    with pytest.raises(MeasureError):
+        off_bank_switch(off_slice_table(VDD))
+    table = off_slice_table(0.0)
+    short = table["time"] < 250e-9
+    with pytest.raises(MeasureError):
+        off_bank_switch({name: wave[short] for name, wave in table.items()})
