@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, nnls
 
 import cavlo_measure as cm
 from cavlo_measure.describing import band_overlap, describing_function
@@ -33,7 +33,6 @@ CORE = "xdut.xcore"
 # starts 16 ns after the kick.
 MAX_STEP = 2e-12
 SETTLE = 16e-9
-LOSS_FLOOR = 5e-6  # S
 BANK_SETTLE = 60e-9  # the off slices' terminals pump up to within 50 mV in about 30 ns
 CYCLES = 50
 KICK_START, KICK_WIDTH = 0.1e-9, 40e-12
@@ -337,13 +336,10 @@ def fit():
     g_other = np.array([points[key][1] - g_pair_ss[key]
                         - rs / (rs**2 + (2 * np.pi * frequency[key] * l) ** 2) for key in keys])
     bits = np.array([[1, *(int(bit) for bit in reversed(key[0]))] for key in keys], dtype=float)
-    loss, *_ = np.linalg.lstsq(bits, g_other, rcond=None)
     # Off slices lose almost nothing since their terminals are clamped rather than pulled
-    # up, so the intercept can land below zero by the error of the pair's small-signal
-    # conductance. Beyond 5 uS, 0.6% of the tank's conductance at code 000, it is a fault.
-    if loss[0] < -LOSS_FLOOR:
-        raise cm.MeasureError(f"parallel loss of {loss[0]:g} S beside the inductor is negative")
-    loss = np.maximum(loss, 0)
+    # up, and a free fit can put that loss below zero by the error of the pair's
+    # small-signal conductance, so the losses are fitted as non-negative.
+    loss, _ = nnls(bits, g_other)
     r_p = {key: 1 / (rs / (rs**2 + (2 * np.pi * frequency[key] * l) ** 2) + bits[i] @ loss)
            for i, key in enumerate(keys)}
 

@@ -389,11 +389,16 @@ enough, since the terminals pump to within 50 mV in about 30 ns.
 
 Off-state loss below zero
 -------------------------
-Without the pull-ups an off slice loses almost nothing, and the model fit put
-the parallel loss of code 000 at -0.012 uS at ff_hot and -1.8 uS at ss_hot,
-which the bench took for a fault. The intercept carries the error of the
-pair's small-signal conductance, so fitted losses down to -5 uS (0.6% of the
-tank's conductance at code 000) are now read as zero.
+Without the pull-ups an off slice loses almost nothing, and the model's free
+least-squares fit of the parallel losses put the loss of code 000 at -0.012
+uS at ff_hot and -1.8 uS at ss_hot, which the bench took for a fault. A floor
+of -5 uS let the circuit through, but the CI run of b771aaf then failed its
+varactor-width fault: the narrow varactors put the loss at -8.2 uS at
+ss_hot, the bench stopped there, and the fault's band_overlap row gave no
+value instead of failing. The intercept carries the error of the pair's
+small-signal conductance, and the model takes no negative loss, so the
+losses are now fitted by non-negative least squares. Where the free fit was
+already non-negative (tt, ss_cold and ff_hot) the cards are the same.
 
 Long devices beyond the kit's bins
 ----------------------------------

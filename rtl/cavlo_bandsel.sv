@@ -3,13 +3,13 @@ module cavlo_bandsel #(
   parameter int WINDOW_CYCLES = 1024, // one count is 1 MHz of VCO frequency at 32 MHz
   parameter int SETTLE_CYCLES = 16,
 
-  // The lowest trial, code 110 at ss_hot, counts 2180 on the committed model
-  // cards (2155 by the tank .ac). The floor lies 55 counts under the lower
+  // The lowest trial, code 110 at ss_hot, counts 2183 on the committed model
+  // cards (2158 by the tank .ac). The floor lies 58 counts under the lower
   // figure, so a refit of the bank (about 10 MHz) cannot reach it.
   parameter int COUNT_FLOOR = 2100,
 
-  // The highest trial, code 000 at ss_cold, counts 2632 on the cards. The
-  // ceiling keeps 118 counts over it for a refit and for the low-power mode,
+  // The highest trial, code 000 at ss_cold, counts 2640 on the cards. The
+  // ceiling keeps 110 counts over it for a refit and for the low-power mode,
   // whose smaller pair capacitance raises the frequency.
   parameter int COUNT_CEILING = 2750,
 
