@@ -56,46 +56,31 @@ review: review_startup review_nokick review_vgb review_single
 	date -u '+%Y-%m-%d %H:%M UTC' > $(REVIEW)/finished.txt
 	head -n 1 $(REVIEW)/*.txt
 
-# RF GROUND OF VTUNE AND THE BITS
-# The driven tank with ideal and 1 kohm control sources at the two corners of the review.
-# The bench keeps one run folder, so each corner's figures are copied from it before the next.
-RF_GROUND := build/rf_ground
-.PHONY: rf_ground
+# ONE BENCH, CORNER BY CORNER
+# A bench keeps one run folder, so each corner's figures are copied from it before the next
+# corner. The arguments are the bench, the folder, the corners and the log with the figures.
+corner_runs = mkdir -p $(2); \
+	{ date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse --short HEAD; git --no-optional-locks status --short ip layout benches; } > $(2)/started.txt; \
+	for corner in $(3); do \
+		signoff sim $(CONFIG) $(1) --corner $$corner --samples 0 > $(2)/$$corner.txt 2>&1 || echo "exit $$?" >> $(2)/$$corner.txt; \
+		cat build/signoff/cavlo.sim.$(1)/spec/$(1)/$$corner/$(4) >> $(2)/$$corner.txt 2>&1 || echo "no figures" >> $(2)/$$corner.txt; \
+	done
+
+# The driven tank with ideal and 1 kohm control sources at the two corners of the review
+.PHONY: rf_ground pushing band_switch
 rf_ground: setup layout
-	mkdir -p $(RF_GROUND)
-	{ date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse --short HEAD; git --no-optional-locks status --short ip layout benches; } > $(RF_GROUND)/started.txt
-	for corner in ff_hot ss_cold; do \
-		signoff sim $(CONFIG) rf_ground --corner $$corner --samples 0 > $(RF_GROUND)/$$corner.txt 2>&1 || echo "exit $$?" >> $(RF_GROUND)/$$corner.txt; \
-		cat build/signoff/cavlo.sim.rf_ground/spec/rf_ground/$$corner/command.log >> $(RF_GROUND)/$$corner.txt 2>&1 || echo "no figures" >> $(RF_GROUND)/$$corner.txt; \
-	done
-	grep -H -e "^exit" -e "^ideal_minus_1k_ff" $(RF_GROUND)/*.txt
+	$(call corner_runs,rf_ground,build/rf_ground,ff_hot ss_cold,command.log)
+	grep -H -e "^exit" -e "^ideal_minus_1k_ff" build/rf_ground/*.txt
 
-# SUPPLY PUSHING, KVCO AND BAND OVERLAP
-# The bench keeps one run folder, so each corner's figures are copied from it before the next corner.
-PUSHING := build/pushing
-.PHONY: pushing
+# Supply pushing, Kvco and band overlap
 pushing: setup layout
-	mkdir -p $(PUSHING)
-	date -u '+%Y-%m-%d %H:%M UTC' > $(PUSHING)/started.txt
-	for corner in tt ss_cold ss_hot ff_hot; do \
-		signoff sim $(CONFIG) pushing --corner $$corner --samples 0 > $(PUSHING)/$$corner.txt 2>&1 || echo "exit $$?" >> $(PUSHING)/$$corner.txt; \
-		cat build/signoff/cavlo.sim.pushing/spec/pushing/$$corner/post.log >> $(PUSHING)/$$corner.txt 2>&1 || echo "no figures" >> $(PUSHING)/$$corner.txt; \
-	done
-	grep -H -e "^exit" -e "^pushing_mhz_v" -e "^kvco_peak_mhz_v" -e "^overlap_worst_pct" $(PUSHING)/*.txt
+	$(call corner_runs,pushing,build/pushing,tt ss_cold ss_hot ff_hot,post.log)
+	grep -H -e "^exit" -e "^pushing_mhz_v" -e "^kvco_peak_mhz_v" -e "^overlap_worst_pct" build/pushing/*.txt
 
-# BAND SWITCH
-# The band code switched while the oscillator runs, at the two corners of the review.
-# The bench keeps one run folder, so each corner's figures are copied from it before the next.
-BAND_SWITCH := build/band_switch
-.PHONY: band_switch
+# The band code switched while the oscillator runs, at the two corners of its row
 band_switch: setup layout
-	mkdir -p $(BAND_SWITCH)
-	{ date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse --short HEAD; git --no-optional-locks status --short ip layout benches; } > $(BAND_SWITCH)/started.txt
-	for corner in ss_cold ff_hot; do \
-		signoff sim $(CONFIG) band_switch --corner $$corner --samples 0 > $(BAND_SWITCH)/$$corner.txt 2>&1 || echo "exit $$?" >> $(BAND_SWITCH)/$$corner.txt; \
-		cat build/signoff/cavlo.sim.band_switch/spec/band_switch/$$corner/post.log >> $(BAND_SWITCH)/$$corner.txt 2>&1 || echo "no figures" >> $(BAND_SWITCH)/$$corner.txt; \
-	done
-	grep -H -e "^exit" -e "^f_011_drift_mhz" -e "^err_" -e "^error_mhz" $(BAND_SWITCH)/*.txt
+	$(call corner_runs,band_switch,build/band_switch,ss_cold ff_hot,post.log)
+	grep -H -e "^exit" -e "^f_011_drift_mhz" -e "^err_" -e "^error_mhz" build/band_switch/*.txt
 
 # DRAWN CORE
 # The core is drawn, then extracted with capacitance only, and its parallel fingers are merged

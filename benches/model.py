@@ -33,7 +33,8 @@ CORE = "xdut.xcore"
 # starts 16 ns after the kick.
 MAX_STEP = 2e-12
 SETTLE = 16e-9
-BANK_SETTLE = 60e-9  # the off slices' terminals pump up to within 50 mV in about 30 ns
+BANK_SETTLE = 40e-9  # the off slices' terminals pump up to within 50 mV in about 30 ns
+BANK_STEP = 2e-12  # with the 40 ns settle, within 2% of the swing term at 1 ps and 60 ns
 CYCLES = 50
 KICK_START, KICK_WIDTH = 0.1e-9, 40e-12
 
@@ -196,7 +197,7 @@ def bank_swing(bias):
                  f"vtn tn 0 dc {VDD} sin({VDD} {-amplitude / 2} {DRIVE_HZ})"]
         spice(name, [*circuit, *drive], "\n".join([
             "save v(tp) v(tn) i(vtp) i(vtn)",
-            f"tran 1p {BANK_SETTLE + PAIR_PERIODS * period} {BANK_SETTLE} 1p",
+            f"tran {BANK_STEP} {BANK_SETTLE + PAIR_PERIODS * period} {BANK_SETTLE} {BANK_STEP}",
             "linearize",
             f"wrdata {name}.txt v(tp) v(tn) i(vtp) i(vtn)",
         ]))
