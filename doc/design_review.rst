@@ -343,8 +343,10 @@ Third round
 
 The third round reran the landed IP from a clean clone and read its run
 folders. Its findings are answered by the runs named below, made on
-2026-12-25 from the working tree that became the commit after 949d0a4.
-DR22, DR23, DR25 and DR26 belong to later work and are not built yet.
+2026-12-25 from the working tree that became the commit after 949d0a4, and
+for DR22 and DR23 by the CI run of commit a8004ec (SIGNOFF PASS for both
+configurations, 89.5 CPU minutes). DR25 and DR26 belong to the low-power
+mode and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -379,14 +381,28 @@ DR22, DR23, DR25 and DR26 belong to later work and are not built yet.
      - Band select with a stopped or edge-dropping VCO clock ends on a wrong
        code with done raised, or hangs
      - medium
-     - fail output
-     - Not built; the band-select issue that follows this one
+     - fail output: a count outside 2100 to 2750, an acknowledge still high
+       8 reference cycles after the window, or counts that do not fall as
+       the code rises end the search with fail high and done low
+     - bandsel_sim in the CI run of a8004ec: failures = 0 over 34 searches,
+       with a clock stopped before start, inside a window and just after
+       the request falls, a divide-by-16 clock and a reset during a search
+       all caught. A divider that misses 5% of its edges in every band
+       (every 20th, or at random) still ends with done on code 001: two
+       listed misses, printed apart from the failures, because no count
+       check can tell it from a slower VCO
    * - DR23
      - Off bank switches above their rating at ff_hot, and slow to settle
        after a code change
      - high
-     - Mid-rail bias of off slices
-     - Not built; the band-select issue that follows this one
+     - Off slices clamped from below by a follower from VDD whose gate sits
+       a diode drop above VGB, and held down by a 0.2 uA sink. A mid-rail
+       through a long nfet was tried first and missed both the rating and
+       the settling (design failure notes)
+     - CI run of a8004ec: bank_switch_peak 1.671 to 1.864 V (1.98 V max),
+       bank_terminal 0.014 V lowest (0 V min), band_switch 0.0012 MHz at
+       ss_cold and 0.0010 MHz at ff_hot (0.5 MHz max), against 2.18 V at
+       tt and 1.94 MHz at ss_cold with the pull-ups
    * - DR24
      - CI needs about 110 minutes on a 2-core machine, because the
        per-finger extraction makes each transient five times slower

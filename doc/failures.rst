@@ -383,9 +383,13 @@ Slow bank block run
 -------------------
 The model's driven bank must let the swing pump the off slices up before its
 window. With the tail inside the block run to supply VGB and REFGATE, 300
-ns at 1 ps took 3.5 minutes for each of the three swings. The run now holds
-the clamp and sink gates at the pair block's operating point, and 60 ns is
-enough, since the terminals pump to within 50 mV in about 30 ns.
+ns at 1 ps took 3.5 minutes for each of the three swings. The run then held
+the clamp and sink gates at the pair block's operating point and settled for
+60 ns at 1 ps, since the terminals pump to within 50 mV in about 30 ns, but
+the CI run of afe7728 still took 102.0 CPU minutes against the 100 budgeted,
+with the varactor fault rerunning the model at every corner. The bank runs
+now settle for 40 ns at 2 ps, which moves the fitted swing term by 0.4 to
+1.9% and model_agreement by at most 0.0005%.
 
 Off-state loss below zero
 -------------------------

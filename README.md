@@ -9,7 +9,9 @@ bank and inversion-mode varactors. A cascoded NMOS mirror sets the 1 mA tail
 from a 20 uA reference, and a differential source follower drives the first
 stage of the synthesizer's divider. MIM plates inside the core hold VTUNE
 and the band bits at RF ground, so the frequency does not depend on what
-drives those pins.
+drives those pins. The terminals of an off bank slice are clamped from
+below instead of pulled to VDD, so its switch stays under the 1.98 V rating
+of the 1.8 V devices, and a slice that turns off settles within 100 ns.
 
 ```
                 VDD (centre tap)
@@ -19,10 +21,10 @@ drives those pins.
          TP                        TN
           |                        |
   +-------+------- cavlo_core -----+--------------+
-  |  cavlo_bank (fixed MIM, B2..B0, RF ground)     |
+  |  cavlo_bank (fixed MIM, B2..B0, off clamps)    |
   |  cavlo_varactor (VTUNE, RF ground)             |
   |  cavlo_pair (dividers, res_high_po from VGB)   |
-  |  cavlo_tail (IREF, EN, tail, VGB, NB)          |
+  |  cavlo_tail (IREF, EN, tail, VGB, NB, VCLAMP)  |
   +-------+------------------------+------+-------+
           |                        |      | NB
           +------ cavlo_buffer ----+------+
@@ -38,51 +40,52 @@ row below simulates it as extracted from that layout, with wiring
 capacitance and no wire resistance, and with each group of identical
 parallel fingers merged into one device (see the note on the merged
 extraction). The buffer and the lumped inductor stay schematic netlists. The
-figures of `signoff/cavlo.toml` come from the CI run of commit 326475e,
-started at 2026-12-25 08:44 UTC on a clean clone, and the core's own row
+figures of `signoff/cavlo.toml` come from the CI run of commit a8004ec,
+started at 2026-12-25 13:15 UTC on a clean clone, and the core's own row
 from `signoff run signoff/cavlo_core.toml` in the same run. The model rows
 come from the Verilog-A model fitted in that run, the band-select rows from
 its RTL simulation and routed block. The phase noise is a Leeson estimate
 from .noise at the operating point and a transient amplitude, not a
-periodic noise analysis. The worst corner is named for each row. The CI runs
-of commits caec9ab and 7962600, which sum the model's swing average over half
-a cycle, skip the band-select model searches on logic that fails its own
-testbench and tidy the rf_ground bench, printed the same figure for every row
-of both configurations.
+periodic noise analysis. The worst corner is named for each row.
 
 | Row | Limit | Worst figure | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| Start-up, t90 after EN | 200 ns max | 101.6 ns | ss_hot | 98.4 ns | extracted core |
-| Tank amplitude, differential peak | 0.35 V min | 0.632 V | ss_hot | 0.282 V | extracted core |
-| Envelope ripple | 5% max | 0.14% | tt | 4.86% | extracted core |
-| Tank amplitude, 8 mismatch samples | 0.35 V min | 0.737 V | tt sample 1 | 0.387 V | extracted core |
-| VGB overshoot after a 20 uA step | 10% max | 0.88% | tt | 9.12% | extracted core |
-| Lowest frequency, code 111 at 0.3 V | 2.400 GHz max | 2.3354 GHz | ss_cold | 65 MHz | extracted core |
-| Highest frequency, code 000 at 1.5 V | 2.4835 GHz min | 2.608 GHz | ff_hot | 125 MHz | extracted core |
-| Phase noise at 1 MHz, estimate | -108 dBc/Hz max | -117.29 dBc/Hz | ss_hot | 9.29 dB | extracted core |
-| Phase noise stretch, estimate | -114 dBc/Hz max | -117.29 dBc/Hz | ss_hot | 3.29 dB | extracted core |
-| Power at 1.8 V, 27 C | 2.9 mW max | 2.474 mW | tt | 0.426 mW | extracted core |
-| Power, 8 mismatch samples (project row) | 2.9 mW max | 2.546 mW | tt sample 7 | 0.354 mW | extracted core |
-| Whole circuit at code 011, 0.9 V | 2.400 to 2.4835 GHz | 2.4520 GHz | tt | 31 MHz | extracted core |
-| Buffer output at the divider, differential peak | 0.2 V min | 0.471 V | ss_hot | 0.271 V | extracted core |
-| Buffer output, 8 mismatch samples | 0.2 V min | 0.530 V | tt sample 1 | 0.330 V | extracted core |
-| Divider load tail V_DS (project row) | 0.2 V min | 0.328 V | ss_cold | 0.128 V | extracted core |
-| Core alone with the inductor, tank amplitude | 0.35 V min | 0.595 V | ss_hot | 0.245 V | extracted core |
-| Band overlap, share of a band step | 20% min | 69.44% (codes 011, 100) | ff_hot | 49.44% | model fitted on the extracted core |
-| Model frequency against transistors | 0.25% max | 0.2245% | tt | 0.0255% | model and extracted core |
-| Committed model card against the fit (project row) | 0.01% max | below 0.00001% | every corner | 0.01% | model |
+| Start-up, t90 after EN | 200 ns max | 107.4 ns | ss_hot | 92.6 ns | extracted core |
+| Tank amplitude, differential peak | 0.35 V min | 0.634 V | ss_hot | 0.284 V | extracted core |
+| Envelope ripple | 5% max | 0.19% | ff_hot | 4.81% | extracted core |
+| Tank amplitude, 8 mismatch samples | 0.35 V min | 0.721 V | tt sample 7 | 0.371 V | extracted core |
+| VGB overshoot after a 20 uA step | 10% max | 3.01% | tt | 6.99% | extracted core |
+| Lowest frequency, code 111 at 0.3 V | 2.400 GHz max | 2.3352 GHz | ss_cold | 65 MHz | extracted core |
+| Highest frequency, code 000 at 1.5 V | 2.4835 GHz min | 2.617 GHz | ff_hot | 134 MHz | extracted core |
+| Phase noise at 1 MHz, estimate | -108 dBc/Hz max | -117.41 dBc/Hz | ff_hot | 9.41 dB | extracted core |
+| Phase noise stretch, estimate | -114 dBc/Hz max | -117.41 dBc/Hz | ff_hot | 3.41 dB | extracted core |
+| Power at 1.8 V, 27 C | 2.9 mW max | 2.477 mW | tt | 0.423 mW | extracted core |
+| Power, 8 mismatch samples (project row) | 2.9 mW max | 2.644 mW | tt sample 2 | 0.256 mW | extracted core |
+| Whole circuit at code 011, 0.9 V | 2.400 to 2.4835 GHz | 2.4544 GHz | tt | 29 MHz | extracted core |
+| Buffer output at the divider, differential peak | 0.2 V min | 0.476 V | ss_hot | 0.276 V | extracted core |
+| Buffer output, 8 mismatch samples | 0.2 V min | 0.496 V | tt sample 7 | 0.296 V | extracted core |
+| Divider load tail V_DS (project row) | 0.2 V min | 0.329 V | ss_cold | 0.129 V | extracted core |
+| Off MSB bank switch, gate to terminal, settled (project row) | 1.98 V max | 1.864 V | ff_hot | 0.116 V | extracted core |
+| Off MSB bank switch terminal, lowest in start-up (project row) | 0 V min | 0.014 V | ss_hot | 0.014 V | extracted core |
+| Frequency error 500 to 600 ns after a band change (project row) | 0.5 MHz max | 0.0012 MHz | ss_cold | 0.499 MHz | extracted core |
+| Core alone with the inductor, tank amplitude | 0.35 V min | 0.597 V | ss_hot | 0.247 V | extracted core |
+| Band overlap, share of a band step | 20% min | 78.06% | ff_hot | 58.06% | model fitted on the extracted core |
+| Model frequency against transistors | 0.25% max | 0.225% | tt | 0.025% | model and extracted core |
+| Committed model card against the fit (project row) | 0.01% max | 0 | every corner | 0.01% | model |
 | Band-select bench, channels missed | 0 max | 0 | tt, every corner's card | 0 | RTL with the model |
 | Band-select reset, unknown outputs | 0 max | 0 | tt | 0 | RTL and synthesised netlist |
 | Band-select routing violations | 0 max | 0 | tt | 0 | routed block |
 | Band-select timing derate | 5% min | 5% | tt | 0 | routed block |
-| Band-select setup slack | 0 ns min | 3.3844 ns | slow | 3.3844 ns | routed block |
-| Band-select hold slack | 0 ns min | 0.0946 ns | fast | 0.0946 ns | routed block |
+| Band-select setup slack | 0 ns min | 3.2648 ns | slow | 3.2648 ns | routed block |
+| Band-select hold slack | 0 ns min | 0.158 ns | fast | 0.158 ns | routed block |
 | Core area, bounding box (stretch) | none | 21200 um2 | | | drawn layout |
 
-The model agreement row closed after the core got its RF ground and the
-model's pair term took the buffer's input capacitance over the swing (see
-the design failure notes). The model now runs low at every compared point,
-by 0.04 to 0.22%, and its margin is the smallest of the transistor and model rows.
+The model runs low at most compared points, by up to 0.225%, and its margin
+is the smallest of the transistor and model rows. The off bank switch's
+peak and its terminal's lowest voltage are read in the start-up bench's code
+000 run, and the band-switch bench steps the code from 111 and from 100 to
+011 at VTUNE 0.4 V. With the pfet pull-ups that the bank had before, the
+switch saw 2.18 V at tt and the band-switch error was 1.94 MHz at ss_cold.
 
 The schematic alone does not meet the typical function row, because the
 fixed capacitors are cut for the wiring of the drawn core. It ran at
@@ -113,7 +116,9 @@ middle and dummies at the ends, and at the bottom the enable, bias and VGB
 amplifier with its Miller capacitor. The plates that hold B2 to B0 at RF
 ground stand in a column on each side between the bank and the VSS spine,
 each on its own gate line, and the six plates of VTUNE in a column outside
-each supply spine. `make layout_plot` renders the plot from the GDS.
+each supply spine. Each bank row holds its off-state clamp on both sides of
+the switch, and VCLAMP and REFGATE rise to the rows beside the supply
+spines. `make layout_plot` renders the plot from the GDS.
 
 ## Set-up and use
 
@@ -138,8 +143,9 @@ simulates. The main, sign-off and review targets run it first. `make
 signoff` runs the whole sign-off. `make -j4 review` runs the design review
 cases one bench at one corner at a time, `make -j5 crossings` runs the
 crossing corners, `make pushing` runs the supply pushing and Kvco bench at
-every corner, and `make rf_ground` drives the whole tank with ideal and
-1 kohm control sources at ff_hot and ss_cold. `make model_cards` fits the
+every corner, `make rf_ground` drives the whole tank with ideal and
+1 kohm control sources at ff_hot and ss_cold, and `make band_switch` runs
+the band-switch bench at its two corners. `make model_cards` fits the
 model at every corner and writes the cards in model/fit/ that the
 band-select bench reads, `make model_sweep` tabulates f and Kvco against
 VTUNE from those cards, `make datasheet` remakes the datasheet's own runs and
@@ -149,18 +155,18 @@ these is part of CI. The band-select bench reads the committed cards, so
 layout, and the project row card_drift fails until it is. CI runs `.ci/run`,
 which calls `make test` and then `signoff run` on each configuration in
 `signoff/`, and prints its wall time and CPU minutes.
-From a clean clone of commit 7962600 with an empty HOME, the whole of
-`.ci/run` took 776 s of wall time and 61.4 CPU minutes on 8 cores, with the
+From a clean clone of commit a8004ec with an empty HOME, the whole of
+`.ci/run` took 983 s of wall time and 89.5 CPU minutes on 8 cores, with the
 four planted faults included, and ended with `SIGNOFF PASS` for both
-configurations. The pending list is empty. The run of caec9ab took 810 s and
-64.0 CPU minutes, and there the machine's own CPU counter agreed with the
-printed figure within 0.3 minutes. Two earlier runs of
-nearly the same code printed 74.0 (326475e) and 81.1 CPU minutes (1f9a126),
-the second with nothing else running, so the figure moves by several
-minutes from run to run on this machine. The band-select bench with its
-model searches takes about 11 CPU minutes, the model bench about 2.5 a
-corner, and the tt runs of the whole and start-up benches with their
-mismatch samples about 13 together.
+configurations. The pending list is empty. The run of afe7728, with the
+model's bank runs at 1 ps for 60 ns of settling, took 102.0 CPU minutes, and
+the figure moves by several minutes from run to run on this machine. Against
+commit 7962600 (61.4 CPU minutes), the band-switch bench adds about 6 CPU
+minutes, the model's three bank runs about 0.6 minutes a corner (34 s of wall
+time at tt in the run of a8004ec) and as much again in the varactor fault's
+reruns, and every transient of the whole circuit runs slower, because the
+bank's clamps take the merged core from 54 to 80 devices. The band-select
+bench with its model searches takes about 11 CPU minutes.
 
 ## Layout of the repository
 
