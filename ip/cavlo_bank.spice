@@ -18,8 +18,9 @@ xd0b sn0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 * A follower from VDD with its gate at VCLAMP clamps an off slice's terminals from below,
 * through a switch that opens while the slice is on, and a 0.2 uA copy of the tail mirror
 * holds them down. The swing pumps each terminal up until its troughs sit near the clamp
-* (about 0.6 V), so the off switch sees the clamp and twice the swing
-* from its gate instead of VDD and the swing. The follower conducts only at the troughs.
+* (0.63 to 0.90 V settled at code 000 and 1.5 V), so the off switch sees the clamp and
+* twice the swing from its gate instead of VDD and the swing. The follower conducts only
+* at the troughs.
 * Each side has its own inverter, so neither gate line crosses the switch.
 xi0an bn0a B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi0ap bn0a B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -61,8 +61,8 @@ xcc drive VGB sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF Miller: 1% overshoot o
 * BANK CLAMP
 * The off bank slices' followers take their gate from one diode drop above VGB, about
 * 1.7 V at tt and ff_hot. At the slow corners that drop would pass VDD, so the current
-* source's pfet holds VCLAMP just under VDD instead. 3 uA charges VCLAMP's 0.1 pF of
-* gates and wiring within the rest of the start-up chain.
+* source's pfet holds VCLAMP just under VDD instead. 3 uA charges VCLAMP's gates and
+* wiring (about 0.1 pF) within the start-up chain, where 0.6 uA left the slices at VSS.
 xclampp VCLAMP pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 3 uA
 xclampd VCLAMP VCLAMP VGB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=2.58 ps=3.87 ; a copy of one follower; 16 um lowers ss_cold's clamp below the swing
 
