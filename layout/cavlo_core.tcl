@@ -266,7 +266,6 @@ foreach dev {xvn xvp} {
 # pull-downs beside the axis over a tap strip. Each side has its own off-state bias:
 # the sink and the inverter beside the pull-down, and above the gate line the clamp switch and
 # the clamp follower, whose row sits clear of the switch's source line to the left plate.
-set bias_rows {}
 foreach {bit nf size yk} {2 16 11.63 34.1 1 8 8.18 47.72 0 4 5.74 59.61} {
     mim xcb${bit}n $size [expr {-$T}] $yk east
     mim xcb${bit}p $size $T $yk west
@@ -280,7 +279,7 @@ foreach {bit nf size yk} {2 16 11.63 34.1 1 8 8.18 47.72 0 4 5.74 59.61} {
     set yh [expr {$yk - 5.35}]
     set yb [expr {$yk - 3.95}]
     set yc [expr {$yh + 4.5}]
-    lappend bias_rows $yh
+    set yr [expr {$yh - 2.3}]
     mos xd${bit}b sky130_fd_pr__nfet_01v8 0.42 0.15 1 -3.0 $yh small
     mos xd${bit}a sky130_fd_pr__nfet_01v8 0.42 0.15 1 3.0 $yh small
 
@@ -320,10 +319,10 @@ foreach {bit nf size yk} {2 16 11.63 34.1 1 8 8.18 47.72 0 4 5.74 59.61} {
         }
 
         # sink gate down to the REFGATE line
-        v m3 $M(xl$bit$tag,gx) $M(xl$bit$tag,gt) [expr {$yh - 2.3}]
-        via 2 $M(xl$bit$tag,gx) [expr {$yh - 2.3}]
-        h m2 [expr {$yh - 2.3}] $M(xl$bit$tag,gx) [expr {$side * 59.25}]
-        via 2 [expr {$side * 59.25}] [expr {$yh - 2.3}]
+        v m3 $M(xl$bit$tag,gx) $M(xl$bit$tag,gt) $yr
+        via 2 $M(xl$bit$tag,gx) $yr
+        h m2 $yr $M(xl$bit$tag,gx) [expr {$side * 59.25}]
+        via 2 [expr {$side * 59.25}] $yr
 
         # inverter output, and its riser over to the clamp switch gate
         h m2 $yh [expr {$side * 10.22}] [expr {$side * 12.78}]
@@ -349,6 +348,9 @@ foreach {bit nf size yk} {2 16 11.63 34.1 1 8 8.18 47.72 0 4 5.74 59.61} {
         h m2 $M(xk$bit$tag,gt) $M(xk$bit$tag,gx) [expr {$side * 60.8}]
         via 2 [expr {$side * 60.8}] $M(xk$bit$tag,gt)
     }
+    # the last row drawn is the top one, where the risers end
+    set clamp_top $M(xk${bit}a,gt)
+    set refgate_top $yr
     tap p -11.2 11.2 [expr {$yh - 1.0}] {-9.78 -8.645 -2.2 0 2.2 8.645 9.78}
     v m2 0 [expr {$yh - 1.0}] [expr {$yh - 1.6}]
     h m2 [expr {$yh - 1.6}] -58.5 58.5
@@ -626,10 +628,10 @@ drop VGB [expr {$xc - 5.2}] $yc
 foreach side {-1 1} {
     lappend span(VCLAMP) [expr {$side * 60.8}]
     via 2 [expr {$side * 60.8}] $Y(VCLAMP)
-    v m3 [expr {$side * 60.8}] $Y(VCLAMP) [expr {[lindex $bias_rows end] + 5.575}]
+    v m3 [expr {$side * 60.8}] $Y(VCLAMP) $clamp_top
     lappend span(REFGATE) [expr {$side * 59.25}]
     via 2 [expr {$side * 59.25}] $Y(REFGATE)
-    v m3 [expr {$side * 59.25}] $Y(REFGATE) [expr {[lindex $bias_rows end] - 2.3}]
+    v m3 [expr {$side * 59.25}] $Y(REFGATE) $refgate_top
 }
 
 # TRACKS
