@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the circuit was built, with its cause and
-its fix. Figures are from the schematic.
+its fix. Figures are from the schematic unless an entry names another
+netlist.
 
 Bank switch shorted to its control pin
 --------------------------------------
@@ -360,7 +361,7 @@ and 1.5 V:
    sink current gave -0.227 and -0.263 V, so the clamp's level, not its
    strength, was short.
 4. The followers' gate one diode drop above VGB, fed with 0.6 uA: -0.32 to
-   -0.38 V at every corner, because 0.6 uA could not charge the 0.1 pF of
+   -0.38 V at every corner on the extracted core, because 0.6 uA could not charge the 0.1 pF of
    follower gates and wiring before the oscillation started, and the
    terminals still sat at VSS.
 
@@ -373,8 +374,8 @@ lowered the peak at ff_hot to 1.81 V but took ss_cold to -0.023 V.
 
 Band-switch reference too early
 -------------------------------
-The first run of band_switch on the clamped bank failed its own settled
-check: the frequency at code 011 moved -0.21 MHz at ss_cold between the
+The first run of band_switch on the clamped bank (extracted core, followers
+gated at VGB) failed its own settled check: the frequency at code 011 moved -0.21 MHz at ss_cold between the
 windows at 200 and 300 ns. The start-up overshoot pumps an off slice above
 its settled level, and only the 0.2 uA sink brings it back, in about 300 ns.
 The reference windows and the code steps moved 100 ns later.

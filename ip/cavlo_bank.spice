@@ -24,7 +24,7 @@ xd0b sn0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 * Each side has its own inverter, so neither gate line crosses the switch.
 xi0an bn0a B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi0ap bn0a B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw0a m0a bn0a sp0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw0a m0a bn0a sp0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wider than minimum, so the follower and not the switch sets the trough current
 xk0a VDD VCLAMP m0a VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=2.58 ps=3.87 ; below threshold at the sink current, strong at a trough below the clamp
 xl0a sp0 REFGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.2 uA, 1/48 of a mirror unit: settles a slice in 100 ns, 200 kohm at rest
 xi0bn bn0b B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
