@@ -59,11 +59,12 @@ review: review_startup review_nokick review_vgb review_single
 # ONE BENCH, CORNER BY CORNER
 # A bench keeps one run folder, so each corner's figures are copied from it before the next
 # corner. The arguments are the bench, the folder, the corners and the log with the figures.
+# A fifth argument names another configuration than the whole circuit's.
 corner_runs = mkdir -p $(2); \
 	{ date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse --short HEAD; git --no-optional-locks status --short ip layout benches; } > $(2)/started.txt; \
 	for corner in $(3); do \
-		signoff sim $(CONFIG) $(1) --corner $$corner --samples 0 > $(2)/$$corner.txt 2>&1 || echo "exit $$?" >> $(2)/$$corner.txt; \
-		cat build/signoff/cavlo.sim.$(1)/spec/$(1)/$$corner/$(4) >> $(2)/$$corner.txt 2>&1 || echo "no figures" >> $(2)/$$corner.txt; \
+		signoff sim $(or $(5),$(CONFIG)) $(1) --corner $$corner --samples 0 > $(2)/$$corner.txt 2>&1 || echo "exit $$?" >> $(2)/$$corner.txt; \
+		cat build/signoff/$(basename $(notdir $(or $(5),$(CONFIG)))).sim.$(1)/spec/$(1)/$$corner/$(4) >> $(2)/$$corner.txt 2>&1 || echo "no figures" >> $(2)/$$corner.txt; \
 	done
 
 # The driven tank with ideal and 1 kohm control sources at the two corners of the review
@@ -82,26 +83,35 @@ band_switch: setup layout
 	$(call corner_runs,band_switch,build/band_switch,ss_cold ff_hot,post.log)
 	grep -H -e "^exit" -e "^f_011_drift_mhz" -e "^err_" -e "^error_mhz" build/band_switch/*.txt
 
-# DRAWN CORE
-# The core is drawn, then extracted with capacitance only, and its parallel fingers are merged
-# into the netlist that the sign-off simulates. Magic exits 0 after a script error, so each
-# step fails on a missing output instead, and prints the tail of its log.
+# The whole circuit with the amplitude loop in place, from the leaves' schematics
+.PHONY: loop
+loop: setup layout
+	$(call corner_runs,loop,build/loop,tt ss_cold ss_hot ff_hot,post.log,loop/cavlo_loop.toml)
+	grep -H -e "^exit" -e "amplitude_v" -e "settle_2pct_ns" -e "^settled_" build/loop/*.txt
+
+# DRAWN CELLS
+# The core and the level cell are each drawn, then extracted with capacitance only, and their
+# parallel fingers are merged into the netlists that the sign-off simulates. Magic exits 0 after
+# a script error, so each step fails on a missing output instead, and prints the tail of its log.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
+draw_cell = rm -f $(LAYOUT)/$(1).gds $(LAYOUT)/$(1)_flat.spice $(LAYOUT)/$(1)_merged.spice; \
+	$(MAGIC) layout/$(1).tcl < /dev/null > $(LAYOUT)/draw_$(1).log 2>&1 || true; \
+	test -s $(LAYOUT)/$(1).gds || { tail -n 40 $(LAYOUT)/draw_$(1).log; exit 1; }; \
+	(cd $(LAYOUT) && CELL=$(1) $(MAGIC) ../../layout/extract.tcl < /dev/null > extract_$(1).log 2>&1) || true; \
+	test -s $(LAYOUT)/$(1)_flat.spice || { tail -n 40 $(LAYOUT)/extract_$(1).log; exit 1; }; \
+	$(PYTHON) layout/merge_fingers.py $(LAYOUT)/$(1)_flat.spice ip/$(1).spice $(LAYOUT)/$(1)_merged.spice
 .PHONY: layout
 layout:
 	mkdir -p $(LAYOUT)
-	rm -f $(LAYOUT)/cavlo_core.gds $(LAYOUT)/cavlo_core_flat.spice $(LAYOUT)/cavlo_core_merged.spice
-	$(MAGIC) layout/cavlo_core.tcl < /dev/null > $(LAYOUT)/draw.log 2>&1 || true
-	test -s $(LAYOUT)/cavlo_core.gds || { tail -n 40 $(LAYOUT)/draw.log; exit 1; }
-	cd $(LAYOUT) && $(MAGIC) ../../layout/extract.tcl < /dev/null > extract.log 2>&1 || true
-	test -s $(LAYOUT)/cavlo_core_flat.spice || { tail -n 40 $(LAYOUT)/extract.log; exit 1; }
-	$(PYTHON) layout/merge_fingers.py $(LAYOUT)/cavlo_core_flat.spice ip/cavlo_core.spice $(LAYOUT)/cavlo_core_merged.spice
+	$(call draw_cell,cavlo_core)
+	$(call draw_cell,cavlo_level)
 
-# The committed plot of the drawn core, made outside CI
+# The committed plots of the drawn cells, made outside CI
 .PHONY: layout_plot
 layout_plot: layout
 	$(PYTHON_EXE) layout/render.py build/layout/cavlo_core.gds doc/cavlo_core_layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/cavlo_level.gds doc/cavlo_level_layout.png 1000 600
 
 clean:
 	rm -rf build spec

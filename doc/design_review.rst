@@ -437,3 +437,65 @@ mode and are not built yet.
        ideal minus 1 kohm -5.448 fF at code 111 and 0.3 V, +3.865 fF at code
        000 and 1.5 V. With the plates: -0.042 and +0.131 fF at ff_hot,
        +0.097 and +0.032 fF at ss_cold, against 0.5 fF
+
+Fourth round: the amplitude loop
+--------------------------------
+
+The fourth round read the plan for an amplitude loop. The loop is designed
+and drawn as its own cell but is not yet placed in the core, so most of its
+findings have a design answer and no sign-off run on the core yet. Figures
+are from ``make loop`` (from the leaves' schematics) and the level bench (on
+the extracted cell), as given in the note on the amplitude loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - DR28
+     - IREF through res_high_po carries the sheet's corner (+16% hot, -14%
+       cold), wider than the 0.42 to 0.58 V window
+     - high
+     - Sinks cascoded from REFTOP, and a replica at a quarter of the
+       followers' density, which cancels the detector's own spread. The
+       sheet's own corner is not cancelled
+     - Level bench, extracted cell: 0.426 V at ss_cold to 0.562 V at ff_hot,
+       row level_target met. make loop: held swing 0.43 to 0.59 V, outside
+       the window only at ff_hot with code 000 at 1.5 V (0.592 V). Not run
+       under mismatch
+   * - DR29
+     - Settled windows opening inside the loop's settling
+     - high
+     - Not built: the product's benches still run the fixed tail
+     - make loop prints the supply drift over 200 to 279 ns: up to 0.20% at
+       tt, 0.28% at ss_hot, 0.17% at ff_hot and 1.56% at ss_cold, against
+       0.2%
+   * - DR30
+     - A loop fast enough for 200 ns passes its own noise at 1 MHz
+     - high
+     - Fast integrating loop after EN, then TG held on the mirror's gate once
+       the error has stayed in a dead band for about 400 ns, so no loop
+       device reaches the tail at 1 MHz; the dead band reopens the fast loop
+     - make loop: within 2% by 109 to 211 ns at tt, ss_hot and ff_hot and by
+       172 to 260 ns at ss_cold, against 200 ns. The held TG drifts 0.3 to
+       1.1 mV/us in the transient, mostly integration error; an operating
+       point gives at most 4.2 pA at TG at ff_hot, about 2.5% of the tail in
+       1 ms. The FM term, the level step and the 1 MHz tone are not built
+   * - DR31
+     - The phase-noise operating point with the loop
+     - high
+     - With a held TG the bench holds TG at its own start-up value
+     - Not built
+   * - DR32
+     - CI time with the loop
+     - medium
+     - Third start-up setting at tt and ff_hot only, presets instead of longer
+       transients
+     - Not built. In scratch runs the first loop nearly doubled the time of a
+       schematic transient of the whole circuit (19.2 s against 10.6 s for
+       300 ns at tt). The CI run of 5a8a9f0 on this machine took 40.0 CPU
+       minutes

@@ -1,13 +1,14 @@
-# Run from build/layout, where make layout leaves the GDS
+# Run from build/layout, where make layout leaves the GDS of the cell that CELL names
+set cell [expr {[info exists env(CELL)] ? $env(CELL) : "cavlo_core"}]
 drc off
-gds read cavlo_core.gds
-load cavlo_core
+gds read $cell.gds
+load $cell
 select top cell
-flatten cavlo_core_flat
-load cavlo_core_flat
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
-# Capacitance only: the sign-off simulates no wire resistance in the core
+# Capacitance only: the sign-off simulates no wire resistance in its netlists
 extract do local
 extract no resistance
 extract all
@@ -15,5 +16,5 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o cavlo_core_flat.spice
+ext2spice -o ${cell}_flat.spice
 quit -noprompt

@@ -4,6 +4,7 @@ import sys
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+width, height = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) > 4 else (1000, 1150)
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = lay.LayoutView()
@@ -21,4 +22,4 @@ for node in view.each_layer():
     if node.source_layer in hidden:
         node.visible = False
 
-view.save_image(png, 1000, 1150)
+view.save_image(png, width, height)

@@ -101,6 +101,27 @@ recorded in `doc/pushing.rst`, the model's tuning and Kvco at every code in
 design review runs in `doc/design_review.rst`. The pushing, model sweep and
 crossing notes were made before the RF ground and have not been rerun.
 
+## Amplitude loop
+
+The amplitude loop, `cavlo_level`, is designed and drawn as a cell of its own
+(82.5 x 46.8 um) and is not yet placed in the core, so every figure above is
+still that of the fixed 1 mA tail. A peak detector and a replica follower
+compare the tank swing with a target across a res_high_po, and the loop
+lowers the tail by stealing current from a copy of the reference diode that
+drives the tail mirror's gate TG. It starts at the full 1 mA and settles
+fast; once the error has stayed inside a dead band for about 400 ns it holds
+TG on the mirror's gate, and two comparators reopen the fast loop whenever
+the error leaves the band again. `signoff/cavlo_level.toml` signs off the
+drawn cell (DRC, LVS and the swing at which its detector balances when driven
+alone, 0.426 to 0.562 V over the corners against 0.42 to 0.58 V), and `make
+loop` runs the whole circuit with the loop in place from the leaves'
+schematics. In its run of 2026-12-25 18:18 UTC the held swing stays between
+0.43 and 0.59 V over the four corners and settings, every settled oxide peak
+stays under 1.98 V (1.961 V at worst), and the supply at tt and the 2.44 GHz
+setting falls from 1.376 to 0.868 mA. The loop settles too late at ss_cold
+and its held TG drifts in transients, so it stays out of the core for now. The
+design, its runs and its open items are in `doc/level.rst`.
+
 ## Drawn core
 
 ![Drawn core](doc/cavlo_core_layout.png)
@@ -139,13 +160,15 @@ make test    # installs the Python packages, then runs the measurement tests
 `make layout` draws the core into `build/layout/cavlo_core.gds`, extracts it
 with Magic and merges its parallel fingers into
 `build/layout/cavlo_core_merged.spice`, the netlist that the sign-off
-simulates. The main, sign-off and review targets run it first. `make
+simulates, and does the same for the amplitude loop cell `cavlo_level`. The main, sign-off and review targets run it first. `make
 signoff` runs the whole sign-off. `make -j4 review` runs the design review
 cases one bench at one corner at a time, `make -j5 crossings` runs the
 crossing corners, `make pushing` runs the supply pushing and Kvco bench at
 every corner, `make rf_ground` drives the whole tank with ideal and
 1 kohm control sources at ff_hot and ss_cold, and `make band_switch` runs
-the band-switch bench at its two corners. `make model_cards` fits the
+the band-switch bench at its two corners. `make loop` runs the whole circuit
+with the amplitude loop in place at four settings and the four corners.
+`make model_cards` fits the
 model at every corner and writes the cards in model/fit/ that the
 band-select bench reads, `make model_sweep` tabulates f and Kvco against
 VTUNE from those cards, `make datasheet` remakes the datasheet's own runs and
@@ -172,7 +195,7 @@ bench with its model searches takes about 11 CPU minutes.
 
 | Folder | Contents |
 |---|---|
-| ip/ | One hand-written SPICE subcircuit for each block, and the top level `cavlo` |
+| ip/ | One hand-written SPICE subcircuit for each block, the amplitude loop `cavlo_level`, and the top level `cavlo` |
 | benches/ | ngspice decks, their post-processing scripts, the phase-noise command bench and the divider input pair used as a load |
 | cavlo_measure/ | Python measurements (frequency, envelope, t90, tank resonance, Leeson estimate, figure of merit) |
 | signoff/ | The sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
@@ -183,4 +206,5 @@ bench with its model searches takes about 11 CPU minutes.
 | flow/ | The OpenROAD flow set-up of the band-select logic |
 | datasheet/ | The datasheet's configuration, its tuning, peak-voltage and input-capacitance decks, and the script that makes its plots |
 | crossings/ | The crossing corners' configuration and the script that tabulates their runs |
+| loop/ | The configuration that runs the whole circuit with the amplitude loop in place, outside CI |
 | doc/ | Datasheet, design review, merged extraction, crossing corners, supply pushing, model sweep, design failure notes and the plots |
