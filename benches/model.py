@@ -245,7 +245,7 @@ def pair_circuit(tp, tn):
         "iref vdd iref 20u",
         "rref vdd iref 1meg",
         "cref vdd iref 1p",
-        "xtail vdd 0 en iref tail vgb nb refgate vclamp cavlo_tail",
+        "xtail vdd 0 en iref tail vgb nb refgate vclamp refgate pbias reftop enb cavlo_tail",
         "xpair tp tn vgb tail gp gn 0 cavlo_pair",
         "xbuf vddb 0 bp bn nb outp outn cavlo_buffer",
         "xload vddl 0 outp outn loadp loadn cavlo_divider_load",

@@ -9,7 +9,7 @@ xch HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 4 mV of 2f ripple at 5
 
 * TARGET
 * The taps 3 um either side of TARGET mark the dead band, about 20 mV of error or a tenth of the swing.
-xrta HOLD tup VSS sky130_fd_pr__res_high_po w=0.35 l=10 ; about 65 mV from HOLD to TARGET at 5 uA, which sets the swing
+xrta HOLD tup VSS sky130_fd_pr__res_high_po w=0.35 l=10 ; about 75 mV from HOLD to TARGET at 5 uA with xrtb, which sets the swing
 xrtb tup TARGET VSS sky130_fd_pr__res_high_po w=0.35 l=3
 xrtc TARGET tdn VSS sky130_fd_pr__res_high_po w=0.35 l=3
 xstc tdn REFTOP stm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascoded like the tail mirror, so the target current keeps its ratio over VDD
@@ -79,7 +79,7 @@ xrb vbs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.7 ; a third of xrpd
 * a collapse or the held TG's drift reopens the fast loop. Inside the band neither draws.
 xca1 ca1 tdn catail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xca2 cao REPL catail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcat catail REFGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 0.1 uA
+xcat catail REFGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 0.2 uA
 xcal1 ca1 ca1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcal2 cao ca1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcain cai cao VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
