@@ -46,7 +46,10 @@ from `signoff run signoff/cavlo_core.toml` in the same run. The model rows
 come from the Verilog-A model fitted in that run, the band-select rows from
 its RTL simulation and routed block. The phase noise is a Leeson estimate
 from .noise at the operating point and a transient amplitude, not a
-periodic noise analysis. The worst corner is named for each row.
+periodic noise analysis. The worst corner is named for each row. The CI run
+of commit 8cda0fd, started at 2026-12-25 18:42 UTC on a clean clone, gave
+every figure of the table again to the digits shown, since the core's
+netlist is unchanged by the amplitude loop cell.
 
 | Row | Limit | Worst figure | Corner | Margin | Source |
 |---|---|---|---|---|---|
@@ -178,10 +181,16 @@ these is part of CI. The band-select bench reads the committed cards, so
 layout, and the project row card_drift fails until it is. CI runs `.ci/run`,
 which calls `make test` and then `signoff run` on each configuration in
 `signoff/`, and prints its wall time and CPU minutes.
-From a clean clone of commit a8004ec with an empty HOME, the whole of
-`.ci/run` took 983 s of wall time and 89.5 CPU minutes on 8 cores, with the
-four planted faults included, and ended with `SIGNOFF PASS` for both
-configurations. The pending list is empty. The run of afe7728, with the
+From a clean clone of commit 8cda0fd with an empty HOME, the whole of
+`.ci/run` took 602 s of wall time and 44.1 CPU minutes on 8 cores, with the
+four planted faults included, and ended with `SIGNOFF PASS` for all three
+configurations (the whole circuit, the drawn core and the amplitude loop
+cell). On the same machine a clean clone of 5a8a9f0, before the loop cell,
+took 519 s and 40.0 CPU minutes. The level cell's configuration took about 47 s of
+wall time in the run of 8cda0fd, 41 s of it the level bench at four corners.
+The pending list holds the parts of the amplitude loop not yet built. From a
+clean clone of commit a8004ec the whole of `.ci/run` took 983 s of wall time
+and 89.5 CPU minutes on another machine. The run of afe7728, with the
 model's bank runs at 1 ps for 60 ns of settling, took 102.0 CPU minutes, and
 the figure moves by several minutes from run to run on this machine. Against
 commit 7962600 (61.4 CPU minutes), the band-switch bench adds about 6 CPU
