@@ -11,24 +11,26 @@ EARLY = (120e-9, 139e-9)
 WINDOW = (160e-9, 199e-9)
 
 
-def detector_error(swing, window):
-    # The error that the amplifiers see: the shifted hold node against the replica
+def detector_error(swing):
+    # The error that the amplifiers see, the shifted hold node against the replica, early and late
     table = cm.read_table(RUN / f"level_{swing}.txt", ["v(target)", "v(repl)", "v(hold)"])
-    return cm.window_mean(table["time"], table["v(target)"] - table["v(repl)"], *window)
+    error = table["v(target)"] - table["v(repl)"]
+    return cm.window_mean(table["time"], error, *EARLY), cm.window_mean(table["time"], error, *WINDOW)
 
 
 def main():
-    errors = np.array([detector_error(swing, WINDOW) for swing in SWINGS])
+    early, errors = np.array([detector_error(swing) for swing in SWINGS]).T
     for swing, error in zip(SWINGS, errors):
         print(f"error_{swing.replace('.', 'p')}_mv = {1e3 * error:.3f}")
     balance = cm.balance_swing([float(s) for s in SWINGS], errors)
 
     # The two runs around zero set the figure, so their errors must have settled
     upper = int(np.searchsorted(errors, 0.0))
-    for swing in (SWINGS[upper - 1], SWINGS[upper]):
-        moved = detector_error(swing, WINDOW) - detector_error(swing, EARLY)
+    for index in (upper - 1, upper):
+        moved = errors[index] - early[index]
         if abs(moved) > 1e-3:
-            raise cm.MeasureError(f"swing {swing} V: the error moves {1e3 * moved:.2f} mV after 120 ns, so the detector has not settled")
+            raise cm.MeasureError(f"swing {SWINGS[index]} V: the error moves {1e3 * moved:.2f} mV after 120 ns, "
+                                  "so the detector has not settled")
     print(f"target_swing_v = {balance:.4f}")
 
 
