@@ -116,7 +116,8 @@ fast; once the error has stayed inside a dead band for about 400 ns it holds
 TG on the mirror's gate, and two comparators reopen the fast loop whenever
 the error leaves the band again. `signoff/cavlo_level.toml` signs off the
 drawn cell (DRC, LVS and the swing at which its detector balances when driven
-alone, 0.426 to 0.562 V over the corners against 0.42 to 0.58 V), and `make
+alone, 0.426 to 0.562 V over the corners against 0.42 to 0.58 V on the
+extracted cell in the CI run of 8cda0fd), and `make
 loop` runs the whole circuit with the loop in place from the leaves'
 schematics. In its run of 2026-12-25 18:18 UTC the held swing stays between
 0.43 and 0.59 V over the four corners and settings, every settled oxide peak
