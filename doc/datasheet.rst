@@ -164,7 +164,11 @@ at 0.4 V during the search, and a binary search over the three bits picks the
 highest-frequency code whose frequency there does not exceed the target.
 The frequency falls with the code and adjacent bands overlap, so the picked
 band is meant to reach every channel from 2.400 to 2.4835 GHz with VTUNE
-inside 0.4 to 1.4 V, which leaves 0.1 V at each end for drift after lock.
+inside 0.4 to 1.4 V. Because the search picks the band whose bottom lies just
+under the channel, a channel can lock just above 0.4 V, where the 0.1 V left
+below the window is worth less than the carrier's rise as the die cools. A
+band picked warm can then lose that channel when cold, so the synthesizer
+repeats the search after a change of temperature.
 The logic that runs this search is cavlo_bandsel (see Band select). It
 raises fail instead of done when the divided carrier is missing or counts
 out of range.
@@ -1007,7 +1011,11 @@ the same formula over offset with each corner's figures.
 The estimate has only the 1/df^2 region. It leaves out flicker noise
 up-converted by the pair and the tail, which .noise at the operating point
 cannot turn into phase noise, and it leaves out the noise of VDD, IREF and
-VTUNE, which reaches the carrier through the pushing and Kvco above.
+VTUNE, which reaches the carrier through the pushing and Kvco above. On the
+fixed tail, the tail current's own noise, turned into FM because the carrier
+moves with the tail current, is larger than this estimate at 1 MHz at every
+corner, and on its own above the specification's -108 dBc/Hz. The estimate
+therefore does not predict the circuit's phase noise at 1 MHz.
 
 Start-up
 --------
@@ -1616,7 +1624,8 @@ are:
 
 The small distance above f(0.4 V) is the rule at work, because the search
 picks the band whose bottom lies just under the channel. The loop then
-settles above 0.4 V, and the drift margin lies at the top of the window.
+settles above 0.4 V, and the margin at the top of the window serves only a
+warming die, whose carrier falls.
 At ss_cold, code 101 starts 0.6 MHz under the 2410 MHz channel, inside the
 1 MHz that the target leaves for a count one edge high, and the search took
 code 110 for that channel. With the refitted cards ss_hot picks 010 and 001
