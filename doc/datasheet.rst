@@ -167,8 +167,8 @@ band is meant to reach every channel from 2.400 to 2.4835 GHz with VTUNE
 inside 0.4 to 1.4 V. Because the search picks the band whose bottom lies just
 under the channel, a channel can lock just above 0.4 V, where the 0.1 V left
 below the window is worth less than the carrier's rise as the die cools. A
-band picked warm can then lose that channel when cold, so the synthesizer
-repeats the search after a change of temperature.
+band picked warm can then lose that channel when cold, and the synthesizer
+should repeat the search after a change of temperature.
 The logic that runs this search is cavlo_bandsel (see Band select). It
 raises fail instead of done when the divided carrier is missing or counts
 out of range.
